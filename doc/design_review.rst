@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the
+specification and the plan and worked concrete cases through it by hand. A second
+review of the plan added three cases (D1 to D3 below). This table keeps each finding,
+its fix and the run that covers it. Where a run is named, it is a bench of
+``signoff/gencolumn.toml``; where the part is not built yet, the row says so and the
+case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A fixed vstart misses the column reset level: at ss_3v0_85 the reset level falls
+       about 53 mV, the 64-count reset read clips and a 100 mV signal reads 64 instead
+       of 102; at ff_3v6_m20 the reset level lies above vstart and the code is 0.
+     - serious
+     - The pixel's reset drain and row lines come from bench levels that do not follow
+       vdda, and the column bench sets vstart 12 mV above the column reset level that
+       it finds at that corner. The logic flags a read without a crossing on clipped.
+     - column bench, reset and signal crossing counts at every corner (rows function
+       and function_typical)
+   * - R2
+     - A 128-count read cannot cover a 100 mV signal behind a 50 mV gap.
+     - serious
+     - The 12 mV gap of R1 puts the crossings near counts 13 and 115.
+     - column bench crossing counts at every corner
+   * - R3
+     - After a full-scale ramp the integrator reset must slew 8 pF by 1 V through the
+       OTA, which takes far longer than 16 counts, so the next ramp starts low.
+     - serious
+     - A fourth switch shorts C_int in the first half of the reset, then the output
+       plate is held at vstart. Between rows the ramp runs on, so every reset meets a ramp
+       left low. The OTA's input sits on vstart, so the hold step moves almost no charge.
+     - ramp bench from a ramp 1 V below vstart at every corner (row ramp_restart); the
+       column bench's row follows a ramp that ran on during the hold-off
+   * - R4
+     - CI's CPU time was about four times its budget.
+     - serious
+     - Windowed ramp runs, per-word slopes from segments of one run, the comparator core
+       alone in the offset bench, and a CPU budget for each bench.
+     - the CPU time of each bench, recorded in the README
+   * - R5
+     - The offset loop's hold common mode has no loop gain, so the aux amp has no
+       working input level and the row sees the raw offset.
+     - serious
+     - The SC low-pass transfers only the output difference, its hold plates are reset
+       to vsc while rst_n is low, and the loop factor stays between 0.3 and 1.
+     - offset bench from a supply ramp, printing the correction at each update, and
+       a recorded run with the hold nodes started at 0 V and at vdda
+   * - R6
+     - Trim steps of 1 nA weak-inversion units are not 1 %.
+     - serious
+     - C_int of 8 pF, units of 3.9 nA with at least 30 um2 of gate each, one unit
+       device, and the two top bits as thermometer segments.
+     - the DAC as built and the gain_trimmed row
+   * - R7
+     - Power fails with every flip-flop at 150 MHz.
+     - serious
+     - Only the three-flop phase ring runs at 150 MHz, the counters run once per count,
+       the preamp takes 50 uA.
+     - power bench, logic as its stdcell netlist at transistor level
+   * - R8
+     - The noise budget left out the ramp's integrated current noise and the OTA.
+     - serious
+     - 8 pF and 390 nA bring the ramp to about 134 uV, and the OTA loop stays at 20 to
+       40 MHz.
+     - noise bench, DAC noise weighted by both reads and OTA noise by the sampling
+   * - M1
+     - The OTA cannot reach 100 MHz at 15 uA.
+     - minor
+     - It need not: the comparator's input kick vanishes at the crossing. 20 to 40 MHz.
+     - stability bench (ota_stability) and the column bench
+   * - M2
+     - A cross-coupled level shifter at 1.08 V has 1 to 2 ns of skew, more than the
+       0.4 ns gaps.
+     - minor
+     - The gaps are formed after the shifters, at 3.3 V.
+     - phase_driver bench at ss_3v0_m20 (row driver_gaps)
+   * - M3
+     - A lowered vstart makes the OTA output step about 0.95 V at ramp start.
+     - minor
+     - The lower model window starts ten counts into the ramp.
+     - not built yet: the model and its agreement row
+   * - M4
+     - The bias and the SC reference need time after power-up.
+     - minor
+     - The logic ignores start for 256 counts after rst_n.
+     - the column bench runs through the 256 counts; the logic bench is not built yet
+   * - M5
+     - The integrator is reset twice per row, so its kT/C counts twice.
+     - minor
+     - Budgeted in the 60 uV kT/C line.
+     - noise bench
+   * - M6
+     - The INL budget summed to exactly 1 LSB.
+     - minor
+     - 0.7 LSB now.
+     - not built yet: the inl row needs the model
+   * - M7
+     - The preamp's dynamic gain falls to 20 to 28 when its output time constant is
+       near the compare time.
+     - minor
+     - The plan budgets 20.
+     - resolution and offset benches
+   * - D1
+     - The level shifters are never run with high vdda and low vddl. At ss, 3.6 V,
+       1.08 V and -20 C an input NMOS near 0.8 V threshold has about 0.28 V of
+       overdrive against a pull-up PMOS with up to 2.8 V, so a shifter that switches
+       at 3.0 V can stop at 3.6 V.
+     - serious
+     - The shifter is designed for that point, and the project keeps a row on the
+       driver's gaps at ss_3v0_m20 with vdda 3.0 and 3.6 V and vddl 1.08 and 1.32 V.
+     - phase_driver bench, row driver_gaps
+   * - D2
+     - A 10:1 ramp mirror fed by a 4 uA reference needs about 1030 units, some
+       31,000 um2 of gate, about six times the integrator capacitor and far more than
+       a column pitch allows.
+     - serious
+     - The reference capacitor is clocked once every eight counts, so the reference
+       carries about 0.5 uA and its side of the mirror needs about 130 units.
+     - the ramp as built, the reference_stability row and the trim and column benches
+   * - D3
+     - Lowering vstart for the model's lower window does not bring the ramp to its
+       lower end within the 16-count reset: the OTA must move 8 pC, and 15 uA gives
+       only 4.8 pC in 320 ns, so the ramp starts at least 0.4 V above vstart and the
+       lower window measures the upper ramp again.
+     - serious
+     - Windowed runs with a lowered vstart hold the second reset step for at least 150
+       counts or precharge C_int; the bench fails unless the ramp starts at vstart,
+       and slope is fitted against the measured ramp voltage.
+     - not built yet: the model's windowed ramp runs

@@ -1,0 +1,212 @@
+"""Comparator figures from the decisions of a bench record."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gencolumn.record import RecordError, read_wrdata
+
+COUNT = 20e-9
+# sampled as the logic does, just before the next compare
+DECISION_AT = 19.9e-9
+# applied input read in the middle of compare
+INPUT_AT = 3e-9
+
+SETTLE_COUNTS = 112
+SWEEP_COUNTS = 31
+RESOLUTION_SWEEP = (-1.5e-3, 0.1e-3)
+RESOLUTION_STEPS = (1.0e-3, 0.7e-3, 0.5e-3, 0.4e-3, 0.3e-3)
+RESOLUTION_CENTERS = tuple(-0.9e-3 + 0.15e-3 * index for index in range(13))
+OVERDRIVE = 0.5
+OVERDRIVE_TESTS = (0.25e-3, 0.5e-3, 0.75e-3, 1.0e-3, 1.5e-3, 2.0e-3, 3.0e-3)
+OFFSET_COUNTS = 256
+OFFSET_SWEEP = (-3.0e-3, 0.2e-3)
+UPDATE_EVERY = 16
+# end of the offset phase of the count that shares; in compare the triode gates follow the preamp output
+CORRECTION_AT = 19.5e-9
+# schedule and record must agree this well
+TOLERANCE = 20e-6
+
+
+def sample(time, signal, moments):
+    moments = np.asarray(moments, dtype=float)
+    if len(moments) and (moments[0] < time[0] or moments[-1] > time[-1]):
+        raise RecordError("record ends before the last count")
+    return np.interp(moments, time, signal)
+
+
+def decisions(record, first, count):
+    """comp_out at the end of counts first .. first+count-1, and the applied inputs."""
+    time = record["time"]
+    numbers = np.arange(first, first + count)
+    high = sample(time, record["comp"], numbers * COUNT + DECISION_AT)
+    level = sample(time, record["vddl"], numbers * COUNT + DECISION_AT) / 2
+    inputs = sample(time, record["inp"], numbers * COUNT + INPUT_AT)
+    return high > level, inputs
+
+
+def check_schedule(inputs, expected):
+    expected = np.asarray(expected, dtype=float)
+    if len(inputs) != len(expected) or np.any(np.abs(inputs - expected) > TOLERANCE):
+        raise RecordError("applied inputs differ from the schedule")
+
+
+def trip_point(inputs, decided):
+    """Trip of a rising sweep: midway between the last 0 and the first 1 after it."""
+    decided = np.asarray(decided, dtype=bool)
+    if np.any(np.diff(inputs) <= 0):
+        raise RecordError("sweep does not rise")
+    if decided.all() or not decided.any():
+        raise RecordError("sweep has no crossing")
+    if decided[0] or not decided[-1]:
+        raise RecordError("sweep does not cross from 0 to 1")
+    ones = np.nonzero(decided)[0]
+    zeros = np.nonzero(~decided)[0]
+    # a noisy sweep may toggle; the span from first 1 to last 0 brackets the trip
+    low = min(ones[0], zeros[-1])
+    high = max(ones[0], zeros[-1])
+    return 0.5 * (inputs[low] + inputs[high])
+
+
+def sweep_inputs(start, step, count):
+    return start + step * np.arange(count)
+
+
+def resolution_schedule():
+    values = [0.0] * SETTLE_COUNTS
+    values += list(sweep_inputs(*RESOLUTION_SWEEP, SWEEP_COUNTS))
+    for step in RESOLUTION_STEPS:
+        for center in RESOLUTION_CENTERS:
+            values += [center + step / 2, center - step / 2]
+    return np.array(values)
+
+
+def resolution_step(decided, inputs):
+    """Smallest step whose pairs centred within step/4 of the trip all decide right."""
+    first = SETTLE_COUNTS
+    trip = trip_point(inputs[first:first + SWEEP_COUNTS], decided[first:first + SWEEP_COUNTS])
+    index = first + SWEEP_COUNTS
+    passed = {}
+    for step in RESOLUTION_STEPS:
+        tried = 0
+        right = True
+        for center in RESOLUTION_CENTERS:
+            if abs(center - trip) <= step / 4 + 1e-9:
+                tried += 1
+                right = right and bool(decided[index]) and not bool(decided[index + 1])
+            index += 2
+        if tried:
+            passed[step] = right
+    if not passed:
+        raise RecordError(f"trip {trip * 1e3:.3f} mV lies outside the tested centres")
+    best = None
+    for step in sorted(passed, reverse=True):
+        if not passed[step]:
+            break
+        best = step
+    if best is None:
+        raise RecordError("the largest step was not resolved")
+    return best, trip
+
+
+def overdrive_schedule():
+    values = [0.0] * SETTLE_COUNTS
+    values += list(sweep_inputs(*RESOLUTION_SWEEP, SWEEP_COUNTS))
+    for sign in (1, -1):
+        for test in OVERDRIVE_TESTS:
+            values += [-sign * OVERDRIVE, sign * test]
+    return np.array(values)
+
+
+def recovery(tests, trip):
+    """Worst over both signs of the smallest input above which every test decided right.
+
+    tests holds (applied input, decision) of each count after an overdrive of the other sign.
+    """
+    worst = None
+    for sign in (1, -1):
+        own = sorted(((sign * (applied - trip), decision) for applied, decision in tests
+                      if sign * (applied - trip) > 0), key=lambda pair: pair[0])
+        if not own:
+            raise RecordError("no test of this sign")
+        if not (own[-1][1] == (sign > 0)):
+            raise RecordError("the largest test was decided wrong")
+        smallest = own[-1][0]
+        for magnitude, decision in reversed(own):
+            if decision != (sign > 0):
+                break
+            smallest = magnitude
+        worst = smallest if worst is None else max(worst, smallest)
+    return worst
+
+
+def overdrive_recovery(decided, inputs):
+    first = SETTLE_COUNTS
+    trip = trip_point(inputs[first:first + SWEEP_COUNTS], decided[first:first + SWEEP_COUNTS])
+    index = first + SWEEP_COUNTS
+    tests = [(inputs[index + 2 * number + 1], bool(decided[index + 2 * number + 1]))
+             for number in range(2 * len(OVERDRIVE_TESTS))]
+    return recovery(tests, trip), trip
+
+
+def offset_schedule():
+    values = [0.0] * OFFSET_COUNTS
+    values += list(sweep_inputs(*OFFSET_SWEEP, SWEEP_COUNTS))
+    return np.array(values)
+
+
+def corrections(record, updates):
+    """Aux amp differential output after each update."""
+    time = record["time"]
+    moments = [UPDATE_EVERY * number * COUNT + CORRECTION_AT for number in range(1, updates + 1)]
+    return sample(time, record["corr"], moments)
+
+
+def run(bench, folder):
+    if bench == "resolution":
+        schedule = resolution_schedule()
+    elif bench == "overdrive":
+        schedule = overdrive_schedule()
+    elif bench == "offset":
+        schedule = offset_schedule()
+    else:
+        raise RecordError(f"unknown bench {bench}")
+    required = ("comp", "vddl", "inp") + (("corr",) if bench == "offset" else ())
+    record = read_wrdata(Path(folder) / "decisions.txt", required)
+    decided, inputs = decisions(record, 0, len(schedule))
+    check_schedule(inputs, schedule)
+    figures = {}
+    if bench == "resolution":
+        step, trip = resolution_step(decided, inputs)
+        figures["trip_mv"] = trip * 1e3
+        figures["step_mv"] = step * 1e3
+    elif bench == "overdrive":
+        worst, trip = overdrive_recovery(decided, inputs)
+        figures["trip_mv"] = trip * 1e3
+        figures["recovery_mv"] = worst * 1e3
+    else:
+        first = OFFSET_COUNTS
+        trip = trip_point(inputs[first:], decided[first:])
+        figures["offset_mv"] = abs(trip) * 1e3
+        for number, value in enumerate(corrections(record, OFFSET_COUNTS // UPDATE_EVERY), start=1):
+            figures[f"correction_{number}"] = value * 1e3
+    return figures
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: comparator_measure resolution|overdrive|offset")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = run(argv[1], folder)
+    except RecordError as error:
+        print(f"comparator_measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

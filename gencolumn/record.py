@@ -1,0 +1,72 @@
+"""Reading ngspice wrdata records (wr_singlescale, wr_vecnames)."""
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_wrdata(path, required=()):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no record")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise RecordError(f"{path}: record too short")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise RecordError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: a value is not finite")
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    missing = [name for name in required if name not in columns]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)}")
+    time = columns[names[0]]
+    if np.any(np.diff(time) <= 0):
+        raise RecordError(f"{path}: time does not rise")
+    return columns
+
+
+def rising_edges(time, signal, level):
+    """Times where signal crosses level upwards, interpolated."""
+    above = signal > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_edges(time, signal, level):
+    return rising_edges(time, -signal, -level)
+
+
+def intervals(time, signal, level):
+    """(start, end) pairs of the spans where signal is above level."""
+    starts = list(rising_edges(time, signal, level))
+    ends = list(falling_edges(time, signal, level))
+    if signal[0] > level:
+        starts.insert(0, time[0])
+    if signal[-1] > level:
+        ends.append(time[-1])
+    if len(starts) != len(ends):
+        raise RecordError("unpaired edges")
+    return list(zip(starts, ends))
+
+
+def value_at(time, signal, when):
+    if when < time[0] or when > time[-1] or math.isnan(when):
+        raise RecordError(f"time {when:g} outside the record")
+    return float(np.interp(when, time, signal))

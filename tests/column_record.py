@@ -1,0 +1,55 @@
+"""Synthetic whole-column records with a known conversion."""
+import numpy as np
+
+PERIOD = 20e-9
+STEP = 0.25e-9
+LSB = 0.977e-3
+
+
+def make_record(path, reset_gap_lsb=12.5, signal_lsb=102.4, code=None, slope_sign=1.0,
+                counts=240, drop_columns=(), truncate_at=None):
+    time = np.arange(0, counts * PERIOD, STEP)
+    count = time / PERIOD
+    vstart, col_reset = 1.5 + reset_gap_lsb * LSB, 1.5
+    col_signal = col_reset - signal_lsb * LSB
+    hold = ((count >= 8) & (count < 16)) | ((count >= 88) & (count < 96))
+    run = ((count >= 16) & (count < 80)) | ((count >= 96) & (count < 224))
+    run_start = np.where(count < 88, 16, 96)
+    ramp = np.where(run, vstart - slope_sign * LSB * (count - run_start), vstart)
+    col = np.where(count < 88, col_reset, col_signal)
+    # comp_out holds the decision of the count's compare phase
+    decision_time = (np.floor(count) + 1 / 3) * PERIOD
+    decision_ramp = np.interp(decision_time, time, ramp)
+    comp_high = decision_ramp > col
+    if code is None:
+        ends = np.arange(1, counts) * PERIOD - 0.1e-9
+        sampled = np.interp(ends, time, comp_high.astype(float)) > 0.5
+        in_reset = (ends > 16 * PERIOD) & (ends <= 80 * PERIOD)
+        in_signal = (ends > 96 * PERIOD) & (ends <= 224 * PERIOD)
+        code = int(np.sum(sampled & in_signal) - np.sum(sampled & in_reset))
+    bits = code & 0xFFF
+    valid = (count >= 225) & (count < 226)
+    phase = count - np.floor(count)
+    columns = {
+        "time": time,
+        "col": col,
+        "ramp": ramp,
+        "comp": np.where(comp_high, 1.2, 0.0),
+        "cmpin": np.where(phase < 1 / 3, 1.2, 0.0),
+        "irun": np.where(run, 3.3, 0.0),
+        "ihold": np.where(hold, 3.3, 0.0),
+        "valid": np.where(valid, 1.2, 0.0),
+        "vdda": np.full_like(time, 3.3),
+        "vddl": np.full_like(time, 1.2),
+    }
+    for bit in range(12):
+        columns[f"code{bit}"] = np.full_like(time, 1.2 if bits >> bit & 1 else 0.0)
+    names = [name for name in columns if name not in drop_columns]
+    data = np.column_stack([columns[name] for name in names])
+    if truncate_at is not None:
+        data = data[: int(truncate_at * PERIOD / STEP)]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return code

@@ -1,0 +1,77 @@
+import pytest
+
+from column_record import LSB, make_record
+from gencolumn.column_measure import measure
+from gencolumn.record import RecordError
+
+
+def test_known_conversion(tmp_path):
+    path = tmp_path / "column.dat"
+    code = make_record(path)
+    figures = measure(path)
+    assert code == 102
+    assert figures["code"] == 102
+    assert figures["reset_crossing"] == 13
+    assert figures["signal_crossing"] == 115
+    assert figures["lsb_mv"] == pytest.approx(LSB * 1e3, rel=1e-3)
+    assert figures["column_step_mv"] == pytest.approx(102.4 * LSB * 1e3, rel=1e-3)
+    assert figures["code_error_lsb"] == pytest.approx(0.4, abs=0.01)
+    assert figures["count_ns"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_doubled_code_is_an_error(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, code=204)
+    assert measure(path)["code_error_lsb"] == pytest.approx(101.6, abs=0.01)
+
+
+def test_negative_code_decodes_as_twos_complement(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, code=-102)
+    figures = measure(path)
+    assert figures["code"] == -102
+    assert figures["code_error_lsb"] == pytest.approx(204.4, abs=0.01)
+
+
+def test_larger_signal_moves_crossing(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, signal_lsb=40.6)
+    figures = measure(path)
+    assert figures["signal_crossing"] == 53
+    assert figures["code"] == 40
+
+
+def test_rising_ramp_fails(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, slope_sign=-1.0, code=0)
+    with pytest.raises(RecordError):
+        measure(path)
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, drop_columns=("comp",))
+    with pytest.raises(RecordError, match="comp"):
+        measure(path)
+
+
+def test_truncated_record_fails(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, truncate_at=150)
+    with pytest.raises(RecordError):
+        measure(path)
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path)
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError):
+        measure(path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(RecordError):
+        measure(tmp_path / "none.dat")

@@ -1,0 +1,147 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gencolumn import comparator_measure as measure
+from gencolumn.record import RecordError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def ideal(schedule, trip):
+    return schedule > trip
+
+
+def write_record(folder, inputs, decided, corr=None):
+    """A record with each count's input and comp_out held over the whole count."""
+    rows = []
+    for number, (value, high) in enumerate(zip(inputs, decided)):
+        for offset in (0.05e-9, 3e-9, 10e-9, 19.95e-9):
+            time = number * measure.COUNT + offset
+            row = [time, 1.2 if high else 0.0, 1.2, value]
+            if corr is not None:
+                row.append(corr(time))
+            rows.append(row)
+    names = "time comp vddl inp" + (" corr" if corr is not None else "")
+    text = names + "\n" + "\n".join(" ".join(f"{field:.9e}" for field in row) for row in rows)
+    (Path(folder) / "decisions.txt").write_text(text + "\n")
+
+
+def test_trip_point_of_a_sweep():
+    inputs = measure.sweep_inputs(-3e-3, 0.2e-3, 31)
+    trip = measure.trip_point(inputs, inputs > 0.7e-3)
+    assert trip == pytest.approx(0.7e-3, abs=0.11e-3)
+    trip = measure.trip_point(inputs, inputs > -1.3e-3)
+    assert trip == pytest.approx(-1.3e-3, abs=0.11e-3)
+
+
+def test_reversed_sweep_fails():
+    inputs = measure.sweep_inputs(-3e-3, 0.2e-3, 31)
+    with pytest.raises(RecordError):
+        measure.trip_point(inputs, inputs < 0.5e-3)
+
+
+def test_sweep_without_crossing_fails():
+    inputs = measure.sweep_inputs(-3e-3, 0.2e-3, 31)
+    with pytest.raises(RecordError):
+        measure.trip_point(inputs, inputs > 5e-3)
+
+
+def test_ideal_comparator_resolves_the_smallest_step():
+    schedule = measure.resolution_schedule()
+    step, trip = measure.resolution_step(ideal(schedule, 0.2e-3), schedule)
+    assert trip == pytest.approx(0.2e-3, abs=0.06e-3)
+    assert step == pytest.approx(0.3e-3)
+
+
+def test_memory_limits_the_step():
+    schedule = measure.resolution_schedule()
+    decided = ideal(schedule, 0.05e-3)
+    # after the sweep it repeats its last decision unless the input is 0.12 mV from the trip
+    first = measure.SETTLE_COUNTS + measure.SWEEP_COUNTS
+    for number in range(first, len(decided)):
+        if abs(schedule[number] - 0.05e-3) < 0.12e-3:
+            decided[number] = decided[number - 1]
+    step, trip = measure.resolution_step(decided, schedule)
+    assert trip == pytest.approx(0.05e-3, abs=1e-9)
+    assert step == pytest.approx(0.5e-3)
+
+
+def test_trip_outside_the_centres_fails():
+    schedule = measure.resolution_schedule()
+    decided = ideal(schedule, 1.4e-3)
+    with pytest.raises(RecordError):
+        measure.resolution_step(decided, schedule)
+
+
+@pytest.mark.parametrize("positive, negative", [(1.0e-3, 0.5e-3), (0.5e-3, 1.0e-3)])
+def test_recovery_takes_the_worse_sign(positive, negative):
+    tests = []
+    for sign, limit in ((1, positive), (-1, negative)):
+        for size in measure.OVERDRIVE_TESTS:
+            right = size >= limit - 1e-12
+            tests.append((sign * size, (sign > 0) == right))
+    assert measure.recovery(tests, 0.0) == pytest.approx(1.0e-3)
+
+
+def test_recovery_is_relative_to_the_trip():
+    tests = [(sign * size, (sign * size - 0.3e-3) > 0)
+             for sign in (1, -1) for size in measure.OVERDRIVE_TESTS]
+    # an ideal comparator with its trip at 0.3 mV: the smallest effective inputs are 0.2 and 0.05 mV
+    assert measure.recovery(tests, 0.3e-3) == pytest.approx(0.2e-3)
+
+
+def test_recovery_fails_when_the_largest_test_is_wrong():
+    tests = [(sign * size, sign < 0) for sign in (1, -1) for size in measure.OVERDRIVE_TESTS]
+    with pytest.raises(RecordError):
+        measure.recovery(tests, 0.0)
+
+
+def test_offset_run_from_a_record(tmp_path):
+    schedule = measure.offset_schedule()
+    decided = ideal(schedule, -1.1e-3)
+
+    def corr(time):
+        updates = np.floor((time - 1e-9) / (measure.UPDATE_EVERY * measure.COUNT))
+        return 1e-3 * max(updates, 0)
+
+    write_record(tmp_path, schedule, decided, corr)
+    figures = measure.run("offset", tmp_path)
+    assert figures["offset_mv"] == pytest.approx(1.1, abs=0.11)
+    assert figures["correction_1"] == pytest.approx(1.0, abs=0.05)
+    assert figures["correction_16"] == pytest.approx(16.0, abs=0.05)
+
+
+def test_overdrive_run_from_a_record(tmp_path):
+    schedule = measure.overdrive_schedule()
+    write_record(tmp_path, schedule, ideal(schedule, -0.05e-3))
+    figures = measure.run("overdrive", tmp_path)
+    # smallest effective tests are 0.30 mV (positive) and 0.20 mV (negative)
+    assert figures["trip_mv"] == pytest.approx(-0.05)
+    assert figures["recovery_mv"] == pytest.approx(0.30)
+
+
+def test_schedule_mismatch_fails(tmp_path):
+    schedule = measure.resolution_schedule()
+    write_record(tmp_path, 2 * schedule, ideal(schedule, 0.0))
+    with pytest.raises(RecordError):
+        measure.run("resolution", tmp_path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(RecordError):
+        measure.run("offset", tmp_path)
+
+
+def test_truncated_record_fails(tmp_path):
+    schedule = measure.offset_schedule()
+    write_record(tmp_path, schedule[:200], ideal(schedule[:200], 0.0), lambda time: 0.0)
+    with pytest.raises(RecordError):
+        measure.run("offset", tmp_path)
+
+
+def test_garbled_record_fails(tmp_path):
+    (tmp_path / "decisions.txt").write_text((CASES / "comparator_garbled.txt").read_text())
+    with pytest.raises(RecordError):
+        measure.run("resolution", tmp_path)

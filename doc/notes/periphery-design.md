@@ -1,0 +1,55 @@
+# Pixel, column sink, bias and phase driver
+
+## Pixel
+
+The pixel is a 4T cell on sg13_hv_nmos. The transfer gate (0.6/0.5 um) joins the bench photodiode node pd to the floating diffusion, the reset transistor (0.6/0.5 um) resets it from vpix, and a 4/0.5 um source follower drives col through a 4/0.5 um row select. With vpix and the row lines at 3.3 V from a bench supply (not from vdda), the floating diffusion resets softly to about 2.49 V and the column sits at 1.53 V with the 5 uA sink at tt.
+
+The floating diffusion carries a cap_cmim of 1.4 x 1.4 um (about 3.2 fF). With the junctions, the source-follower gate and 0.5 fF of wire it totals about 7.6 fF, which gives 21 uV/e- at the diffusion and 18 uV/e- on the column (source-follower gain 0.845). The column line's wire load is placed in the pixel subcircuit as 1 pF to vss, the value we chose for a tall column, so every column bench that instantiates one pixel gets it.
+
+The bench photodiode is a 2 fF capacitor with a current source that delivers its charge while tx is high. In benches/pixel.sp the sink takes its 1 uA from the bias block, and a 9 fC packet gives the full swing:
+
+| Corner | Sink (uA) | Reset level (V) | Swing (V) | SF gain |
+|---|---|---|---|---|
+| tt_3v3_27 | 5.05 | 1.526 | 0.795 | 0.845 |
+| ss_3v0_m20 | 3.99 | 1.376 | 0.772 | 0.842 |
+| ss_3v0_85 | 5.04 | 1.545 | 0.740 | 0.838 |
+| ff_3v6_m20 | 5.33 | 1.668 | 0.852 | 0.853 |
+
+The reset level moves by about 0.3 V across the corners, which is why the conversion benches set vstart from a short reset run at each corner.
+
+## Column sink
+
+The sink is a self-cascode NMOS mirror from the 1 uA on ib_sink. The diode branch and the output share one gate, and each branch is a long bottom device (4 um) in triode under a wide top device (1 um) in saturation, five units in the output. It needs no second bias and keeps the bottom device's drain near 0.2 V, so the output holds 5 uA within 0.6% from col = 0.5 V up at every corner, including ss at -20 C (4.99 uA at 0.7 V). The ib_sink pin sits at 0.83 to 0.97 V.
+
+## Bias
+
+A constant-gm core (K = 4) with a 200 um rppd resistor (about 51 kOhm) sets 1 uA per branch at tt. The outputs are 2/4 um PMOS copies under 2/1 um cascodes, whose gate comes from a 0.25 uA weak PMOS diode. vcm and vsc each come from their own 0.25 uA into two stacked NMOS diodes, filtered by 50 kOhm of rppd and 0.5 pF of cap_cmim.
+
+| Corner | Output (uA) | vdda current (uA) | vcm (V) | settle_us |
+|---|---|---|---|---|
+| tt_3v3_27 | 1.005 | 7.95 | 1.59 | 0.62 |
+| ss_3v0_m20 | 0.795 | 6.28 | 1.67 (still rising) | 0.64 |
+| ff_3v6_m20 | 1.059 | 8.47 | 1.53 | 0.54 |
+| ss_3v0_85 | 1.003 | 7.86 | 1.60 | 0.71 |
+| ff_3v6_m20, vdd 3.0, 85 C | 1.314 | 10.32 | 1.46 | 0.62 |
+
+The start-up branch is a weak PMOS pull-up on node su, a sense NMOS on vbn that pulls su down once the core conducts, and a kick NMOS from su that pulls vbp down until then. At the end of every start-up run su sits below 1 mV, so the kick device is off.
+
+The output current settles in about 0.6 us after the supply ramp, above the 0.5 us we aimed at and well inside the specification's 2 us. vcm and vsc take longer, because 0.25 uA charges their 0.5 pF filters, so at ss_3v0_m20 they are still about 40 mV low 3.7 us after the ramp. The logic waits 256 counts (5.1 us) before the first row.
+
+## Phase driver
+
+Each 1.2 V input gets a thin-oxide inverter at vddl for its complement and then a cross-coupled shifter to vdda with 4/0.45 um input NMOS (two fingers) and 0.3/1 um pull-ups. The inverter sees only vddl, and the input NMOS, which see vdda on their drains, are hv. The break-before-make is formed at vdda after the shifters. Each enable is a NOR of its own shifted complement and the enables of the other phases of its group, and two inverters then drive the complement and the true output. The chains match, so the gap at the outputs is about one NOR delay. The reference pair is an SR of two NORs on in_ref. smp, shr and hrst are only shifted.
+
+The bench assumes 30 fF on each of cmp, rst, off, ishort, ihold, irun and their complements, and 20 fF on smp, shr, hrst, refa, refb and theirs.
+
+| Run | gap_min_ns | swing_min_v | delay_max_ns | supply_ua |
+|---|---|---|---|---|
+| tt_3v3_27 | 0.41 | 0.00 | 1.55 | 72.6 |
+| ss_3v0_m20, vdd 3.6, vddl 1.08 | 0.31 | 0.00 | 1.60 | 80.2 |
+| ss_3v0_m20, vdd 3.0, vddl 1.32 | 0.46 | 0.00 | 1.69 | 62.3 |
+| ss_3v0_85 | 0.66 | 0.00 | 2.35 | 64.5 |
+| ff_3v6_m20 | 0.26 | 0.00 | 1.10 | 81.8 |
+| ff_3v6_m20, vdd 3.0, 85 C | 0.57 | 0.00 | 1.72 | 67.3 |
+
+supply_ua is taken over two counts in which only cmp, rst and off switch. The 40 uA budget is not met. The six 30 fF loads alone take 30 uA at 3.3 V and 50 MHz, and the shifters and gates another 43 uA.
