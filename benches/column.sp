@@ -9,20 +9,20 @@
 * row starts on count 33.
 .param trow={403.33n + 33*tcount}
 .param tsig={trow + 96*tcount}
-.param qsig=20f
+.param qsig=1.15f
 
 * supplies
 Vdd vdda 0 pwl(0 0 100n {vdd})
 Vddl vddl 0 pwl(0 0 100n {vddl})
 
 * bench pixel, its row lines and reset drain from levels that do not follow vdda
-Vpixs vpixs 0 3.3
+Vpixs vpixs 0 pwl(0 0 100n 3.3)
 Rpix vpixs vpix 50
-Vsel sel_s 0 3.3
+Vsel sel_s 0 pwl(0 0 100n 3.3)
 Rsel sel_s sel 1k
-Vrst rst_s 0 pwl(0 3.3 {trow-240n} 3.3 {trow-239.8n} 0)
+Vrst rst_s 0 pwl(0 0 100n 3.3 {trow-240n} 3.3 {trow-239.8n} 0)
 Rrst rst_s rst 1k
-Vtx tx_s 0 pwl(0 3.3 100n 3.3 100.2n 0 {tsig-260n} 0 {tsig-259.8n} 3.3 {tsig-110n} 3.3 {tsig-109.8n} 0)
+Vtx tx_s 0 pwl(0 0 100n 3.3 150n 3.3 150.2n 0 {tsig-260n} 0 {tsig-259.8n} 3.3 {tsig-110n} 3.3 {tsig-109.8n} 0)
 Rtx tx_s tx 1k
 Cpd pd 0 2f
 Iph pd 0 pwl(0 0 {tsig-260n} 0 {tsig-259.8n} {qsig/150n} {tsig-110n} {qsig/150n} {tsig-109.8n} 0)
@@ -40,7 +40,7 @@ Rvs vstart_s vstart 1k
 Cvs vstart 0 2p
 
 * references from the chip
-Vref vref_s 0 1.2
+Vref vref_s 0 pwl(0 0 100n 1.2)
 Rref vref_s vref 1k
 Cvref vref 0 1p
 
@@ -79,6 +79,15 @@ Xb7 in_short l_short vddl 0 sg13g2_buf_2
 Xb8 in_hold l_hold vddl 0 sg13g2_buf_2
 Xb9 in_run l_run vddl 0 sg13g2_buf_2
 Xb10 in_ref l_ref vddl 0 sg13g2_buf_2
+
+* The ramp reference has no start-up of its own yet, and from a cold supply it settles in
+* several microseconds. The bench holds its mirror gate and node X near their levels through
+* the supply ramp and lets go at 300 ns, as the ramp bench does by .ic.
+Bgp gp_s 0 v=v(vdda)-0.705
+Bxs x_s 0 v=v(vref)
+Vinit init_s 0 pwl(0 1 300n 1 300.1n 0)
+Sgp gp_s xcol.xramp.vgp init_s 0 sample
+Sxs x_s xcol.xramp.x init_s 0 sample
 
 * trim word 15
 Xcol vdda vddl 0 col vref vstart lo hi hi hi hi

@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+from gencolumn.spice import ROOT, SimulationError, run_deck
 from gencolumn.ramp_measure import (COUNT, TARGET_DROP, RampError, drop_per_count, gain_error_pct,
                                     nearest_word, read_wrdata, sample_counts)
 
-ROOT = Path(__file__).resolve().parent.parent
 NOMINAL_WORD = 15
 FIRST_WORDS = (15, 0, 31, 15)
 SEGMENT = 24
@@ -28,10 +28,6 @@ SOURCE_OHMS = 500
 # gate near its final value, because it settles with a time constant of microseconds.
 CHARGE_FACTOR = 1.04
 REF_CLOCK = 1 / 160e-9
-
-
-class SimulationError(RuntimeError):
-    """An ngspice run that failed or left no record."""
 
 
 def units(word):
@@ -175,23 +171,8 @@ wrdata {record} v(rampout)
     return text
 
 
-def run_ngspice(directory, name, text):
-    deck = directory / f"{name}.sp"
-    log = directory / f"{name}.log"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=directory,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, timeout=1800)
-    output = log.read_text(errors="replace") if log.exists() else ""
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {deck}")
-    for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted"):
-        if marker in output:
-            raise SimulationError(f"ngspice reported '{marker}' in {log}")
-    return output
-
-
 def settle_estimate(directory, name, header, netlist, vdd, vddl, temp, word):
-    output = run_ngspice(directory, name, settle_deck(header, netlist, vdd, vddl, temp, word))
+    output = run_deck(directory, name, settle_deck(header, netlist, vdd, vddl, temp, word))
     start = {}
     for node in ("vgp", "x", "ao", "vcp"):
         found = re.search(rf"^start {node} (\S+)", output, re.M)
@@ -207,7 +188,7 @@ def word_drops(directory, name, header, netlist, start, schedule):
     words = [(0, NOMINAL_WORD)] + [(LEAD_IN + index * SEGMENT, word) for index, word in enumerate(schedule)]
     counts = LEAD_IN + SEGMENT * len(schedule)
     record = directory / f"{name}.txt"
-    run_ngspice(directory, name, ramp_deck(header, netlist, 3.3, 1.2, 27, words, counts,
+    run_deck(directory, name, ramp_deck(header, netlist, 3.3, 1.2, 27, words, counts,
                                            [(0, (HIGH + LOW) / 2)], start, record))
     time, (ramp,) = read_wrdata(record)
     drops = []
@@ -249,7 +230,7 @@ def main():
     # that moves during the ramp changes its slope (see doc/notes/ramp-ota-kick.md).
     colref = [(0, (HIGH + LOW) / 2)]
     record = directory / "point.txt"
-    run_ngspice(directory, "point", ramp_deck(header, netlist, vdd, vddl, temp, [(0, word)], counts,
+    run_deck(directory, "point", ramp_deck(header, netlist, vdd, vddl, temp, [(0, word)], counts,
                                              colref, start, record))
     time, (ramp,) = read_wrdata(record)
     samples = sample_counts(time, ramp, PRESETTLE + START_SKIP * COUNT, counts - START_SKIP)

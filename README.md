@@ -21,7 +21,26 @@ gencolumn is a column-readout macro for a CMOS image sensor on IHP SG13G2. It co
 
 The figures below are from schematic runs in ngspice with estimated wire loads and junction areas; none comes from the model or from an extracted layout, since neither is built yet. Each names its bench, which is a bench of `signoff/gencolumn.toml`, and the corner it was run at. CPU times are for one run of the bench at one corner, on one thread.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Result | Bench, corner, kind | CPU per run |
+|---|---|---|---|---|---|
+| function_typical | code_error_lsb | 1.5 LSB | no value: the ramp reference has not settled when the row starts, and the reset read has no crossing | column, tt_3v3_27, schematic | about 15 min |
+| function | code_error_lsb | 2.0 LSB | no value, as above | column, every corner, schematic | as above |
+| resolution | step_mv | 0.5 mV | 0.3 mV at every corner (the smallest step tried) | resolution, schematic | about 2 min |
+| overdrive_recovery | recovery_mv | 1.0 mV | 0.6 mV at every corner | overdrive, schematic | about 1.5 min |
+| offset | offset_mv | 2.0 mV | 0.1 to 1.3 mV over 8 samples at every corner | offset, schematic, fixed-seed mismatch | about 2 min a sample |
+| gain_trimmed | gain_error_pct | 1 % | 0.04 to 0.6 % at 85 C, 1.9 to 3.2 % at -20 C (unmet) | trim, three corners at 3.0 and 3.6 V, -20 and 85 C, schematic | about 3.5 min a point |
+| noise | cds_noise_uv | 350 uV | 609 to 824 uV (unmet), 709 uV at tt_3v3_27 | noise, every corner, schematic, estimate from .noise | about 10 s |
+| power | power_mw | 0.6 mW | not built | | |
+| ota_stability | ota_phase_margin_deg | 60 deg | 70.1 to 71.4 deg; no operating point at ss_3v0_85 | stability, schematic | about 10 s |
+| cmfb_stability | cmfb_phase_margin_deg | 45 deg | 63.8 to 75.6 deg; not run at ss_3v0_85 | stability, schematic | with the above |
+| reference_stability | reference_phase_margin_deg | 45 deg | 68.6 to 69.7 deg; no operating point at ss_3v0_85 | stability, schematic | with the above |
+| startup | settle_us | 2 us | 0.54 to 0.71 us | startup, every corner, schematic | about 3 s |
+| driver_gaps (own row) | gap_min_ns | at least 0.2 ns | 0.31 ns at ss_3v0_m20, 3.6 V and 1.08 V; 0.33 to 0.46 ns at the other pairings | phase_driver, schematic | about 40 s |
+| ramp_restart (own row) | start_error_mv | within 10 mV | 5.1 to 7.4 mV at every corner | ramp, schematic | about 40 s |
+| inl, dnl, model_agreement | | | not built: they need the model | | |
+| logic rows | | | not built: the logic's own bench and flow | | |
+
+The stability, noise, trim and phase driver figures are from a whole `signoff run` of this configuration at every corner; the others are from `signoff sim` runs of one bench at one corner, and from the same whole run for the corner spreads. The column result is from `make column` at tt_3v3_27.
 
 Every row not met, and every part of the specification not built yet, stands in `signoff/pending` with its reason.
 
