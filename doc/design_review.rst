@@ -26,12 +26,14 @@ case stands in ``signoff/pending``.
        vdda, and the column bench sets vstart 12 mV above the column reset level that
        it finds at that corner. The logic flags a read without a crossing on clipped.
      - column bench, reset and signal crossing counts at every corner (rows function
-       and function_typical)
+       and function_typical); the column does not convert yet, so these stand in
+       ``signoff/pending``
    * - R2
      - A 128-count read cannot cover a 100 mV signal behind a 50 mV gap.
      - serious
-     - The 12 mV gap of R1 puts the crossings near counts 13 and 115.
-     - column bench crossing counts at every corner
+     - The 12 mV gap of R1 puts the crossings near counts 13 and 115. The ramp must also
+       start within about 10 mV of vstart, which the project's row ramp_restart holds.
+     - column bench crossing counts at every corner (pending, as R1), and ramp_restart
    * - R3
      - After a full-scale ramp the integrator reset must slew 8 pF by 1 V through the
        OTA, which takes far longer than 16 counts, so the next ramp starts low.
@@ -46,7 +48,8 @@ case stands in ``signoff/pending``.
      - serious
      - Windowed ramp runs, per-word slopes from segments of one run, the comparator core
        alone in the offset bench, and a CPU budget for each bench.
-     - the CPU time of each bench, recorded in the README
+     - the CPU time of each bench, recorded in the README; the column bench is still
+       about twice its budget with a 32-count hold-off, and stands in ``signoff/pending``
    * - R5
      - The offset loop's hold common mode has no loop gain, so the aux amp has no
        working input level and the row sees the raw offset.
@@ -66,7 +69,8 @@ case stands in ``signoff/pending``.
      - serious
      - Only the three-flop phase ring runs at 150 MHz, the counters run once per count,
        the preamp takes 50 uA.
-     - power bench, logic as its stdcell netlist at transistor level
+     - power bench, logic as its stdcell netlist at transistor level (not built: the
+       logic alone takes about 31 CPU-s a count at transistor level)
    * - R8
      - The noise budget left out the ramp's integrated current noise and the OTA.
      - serious
@@ -118,7 +122,8 @@ case stands in ``signoff/pending``.
      - serious
      - The shifter is designed for that point, and the project keeps a row on the
        driver's gaps at ss_3v0_m20 with vdda 3.0 and 3.6 V and vddl 1.08 and 1.32 V.
-     - phase_driver bench, row driver_gaps
+     - phase_driver bench, row driver_gaps: 0.31 ns at 3.6 V and 1.08 V, 0.46 ns at
+       3.0 V and 1.32 V
    * - D2
      - A 10:1 ramp mirror fed by a 4 uA reference needs about 1030 units, some
        31,000 um2 of gate, about six times the integrator capacitor and far more than
@@ -126,7 +131,8 @@ case stands in ``signoff/pending``.
      - serious
      - The reference capacitor is clocked once every eight counts, so the reference
        carries about 0.5 uA and its side of the mirror needs about 130 units.
-     - the ramp as built, the reference_stability row and the trim and column benches
+     - the ramp as built (130 reference units, a 64 fF capacitor, about 0.51 uA), the
+       reference_stability row and the trim bench
    * - D3
      - Lowering vstart for the model's lower window does not bring the ramp to its
        lower end within the 16-count reset: the OTA must move 8 pC, and 15 uA gives

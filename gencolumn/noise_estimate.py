@@ -113,6 +113,9 @@ def read_spectrum(path, column):
 
 
 PARTS = ("column", "dac", "ota", "preamp")
+COUNT = 20e-9
+COMPARE_WINDOW = 6e-9
+INTEGRATOR_CAPACITANCE = 8e-12
 
 
 def simulate(folder):
@@ -125,12 +128,9 @@ def simulate(folder):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    count = 20e-9
-    window = float(os.environ.get("NOISE_WINDOW_S", "6e-9"))
-    capacitance = float(os.environ.get("NOISE_CINT_F", "8e-12"))
     try:
+        folder = os.environ["SIGNOFF_DIR"]
+        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         if "--simulate" in argv:
             simulate(folder)
         spectra = {name: read_spectrum(os.path.join(folder, f"noise_{name}.dat"), "density")
@@ -138,14 +138,15 @@ def main(argv):
         # crossings near count 13 of the reset read; dark near 13, full scale near 1037
         worst = 0.0
         for case, signal_counts in (("dark", 13), ("full", 1037)):
-            times = {"reset": 13 * count, "signal": signal_counts * count,
-                     "between": (64 - 13 + 16 + signal_counts) * count}
-            parts, total = conversion_noise(spectra, times, capacitance, kelvin, window)
+            times = {"reset": 13 * COUNT, "signal": signal_counts * COUNT,
+                     "between": (64 - 13 + 16 + signal_counts) * COUNT}
+            parts, total = conversion_noise(spectra, times, INTEGRATOR_CAPACITANCE, kelvin,
+                                            COMPARE_WINDOW)
             for name, value in parts.items():
                 print(f"{case}_{name}_uv = {math.sqrt(value) * 1e6:.4g}")
             print(f"{case}_uv = {math.sqrt(total) * 1e6:.4g}")
             worst = max(worst, math.sqrt(total))
-    except (RecordError, SimulationError, KeyError) as error:
+    except (RecordError, SimulationError, KeyError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print(f"cds_noise_uv = {worst * 1e6:.4g}")
