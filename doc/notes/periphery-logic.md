@@ -9,7 +9,7 @@ column_logic (rtl/column_logic.sv) runs a three-flop one-hot ring on clk for ph_
 | ref_charge | divider low bits at 7, clocked by ph_cmp | ph_rst of every eighth count |
 | hold_reset | none, the inverse of rst_n | while rst_n is low |
 
-Each enable changes only while its phase is low, so the strobes are free of glitches. The code is the up/down counter itself, cleared when a row starts, so it holds from code_valid until the next row. After rst_n rises the sequencer waits 256 counts, then starts a row on start. The row is 16 counts of integrator reset (8 ramp_short, 8 ramp_hold), 64 counts of reset read counting down, 16 counts of reset, read_counts counts of signal read counting up, and one count of code_valid. clipped is set with code_valid when either read ended with comp_out still high.
+Each enable changes only while its phase is low, so the strobes are free of glitches. The code is the up/down counter itself, cleared when a row starts, so it holds from code_valid until the next row. After rst_n rises the sequencer waits 256 counts (the HOLDOFF_COUNTS parameter), then starts a row on start. Between rows, during the hold-off and in reset, ramp_run is high, so the ramp runs on as it does after a read. The row is 16 counts of integrator reset (8 ramp_short, 8 ramp_hold), 64 counts of reset read counting down, 16 counts of reset, read_counts counts of signal read counting up, and one count of code_valid. clipped is set with code_valid when either read ended with comp_out still high.
 
 tests/logic/column_logic_tb.sv runs one row in Icarus with crossings at counts 12 and 115 of a 128-count read and expects code 103:
 
@@ -41,6 +41,6 @@ The column benches run the RTL through d_cosim. benches/logic_cosim.sp is the wo
 - Each logic output that feeds the phase driver goes through a kit sg13g2_buf_2 at vddl. The deck includes the kit's stdcell SPICE file, and signoff keeps only the cells used (it wrote sg13g2_buf_2 into the run's cells.spice).
 - rst_n starts high and falls at 2 ns, so that the flops see a reset edge.
 
-The bench holds off 256 counts, then converts one row with a 24-count signal read, and its comparator stand-in is high for 12 counts of the reset read and 20 of the signal read. At tt it prints 381 ph_cmp pulses, code 8, clipped 0, code_valid at 7.571 us and ramp_run rising at 5.491 us, as the sequence predicts. Without the phase driver the 7.65 us run takes 100 s of CPU time, and with the phase driver as transistors about 28 minutes, so most of a column bench's time will go into the hold-off unless it starts from a saved state.
+The bench holds off 256 counts, then converts one row with a 24-count signal read, and its comparator stand-in is high for 12 counts of the reset read and 20 of the signal read. At tt it prints 381 ph_cmp pulses, code 8, clipped 0, code_valid at 7.571 us and ramp_run rising at 5.491 us, as the sequence then predicted (the logic held ramp_short between rows at that time). Without the phase driver the 7.65 us run takes 100 s of CPU time, and with the phase driver as transistors about 28 minutes, so most of a column bench's time will go into the hold-off unless it starts from a saved state.
 
 Our first full run lost its figures because the deck's `save` list left out vdda and vddl, which the measures use for their thresholds. The list now names them.
