@@ -23,7 +23,7 @@ The figures below are from schematic runs in ngspice with estimated wire loads a
 
 | Row | Figure | Limit | Result | Bench, corner, kind | CPU per run |
 |---|---|---|---|---|---|
-| function_typical | code_error_lsb | 1.5 LSB | no value: the ramp reference has not settled when the row starts, and the reset read has no crossing | column, tt_3v3_27, schematic | about 15 min |
+| function_typical | code_error_lsb | 1.5 LSB | no value: the ramp falls only 0.3 to 0.75 mV a count in the column run, and the reset read has no crossing | column, tt_3v3_27, schematic | 13 to 16 min |
 | function | code_error_lsb | 2.0 LSB | no value, as above | column, every corner, schematic | as above |
 | resolution | step_mv | 0.5 mV | 0.3 mV at every corner (the smallest step tried) | resolution, schematic | about 2 min |
 | overdrive_recovery | recovery_mv | 1.0 mV | 0.6 mV at every corner | overdrive, schematic | about 1.5 min |
@@ -40,7 +40,7 @@ The figures below are from schematic runs in ngspice with estimated wire loads a
 | inl, dnl, model_agreement | | | not built: they need the model | | |
 | logic rows | | | not built: the logic's own bench and flow | | |
 
-The stability, noise, trim and phase driver figures are from a whole `signoff run` of this configuration at every corner; the others are from `signoff sim` runs of one bench at one corner, and from the same whole run for the corner spreads. The column result is from `make column` at tt_3v3_27.
+Every figure in the table is from one whole `signoff run` of this configuration, made by `.ci/run` in a clean clone with an empty HOME on an 8-core machine, where the whole run took about 30 minutes. The CPU times are from runs of the single benches and from the run folders' times in that run.
 
 Every row not met, and every part of the specification not built yet, stands in `signoff/pending` with its reason.
 
