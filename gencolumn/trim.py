@@ -189,7 +189,7 @@ def word_drops(directory, name, header, netlist, start, schedule):
     counts = LEAD_IN + SEGMENT * len(schedule)
     record = directory / f"{name}.txt"
     run_deck(directory, name, ramp_deck(header, netlist, 3.3, 1.2, 27, words, counts,
-                                           [(0, (HIGH + LOW) / 2)], start, record))
+                                        [(0, (HIGH + LOW) / 2)], start, record))
     time, (ramp,) = read_wrdata(record)
     drops = []
     # The window spans two reference periods and ends before the next word is set.
@@ -231,7 +231,7 @@ def main():
     colref = [(0, (HIGH + LOW) / 2)]
     record = directory / "point.txt"
     run_deck(directory, "point", ramp_deck(header, netlist, vdd, vddl, temp, [(0, word)], counts,
-                                             colref, start, record))
+                                           colref, start, record))
     time, (ramp,) = read_wrdata(record)
     samples = sample_counts(time, ramp, PRESETTLE + START_SKIP * COUNT, counts - START_SKIP)
     error = gain_error_pct(samples, HIGH, LOW)
