@@ -12,7 +12,10 @@ COLUMNS = ("col", "ramp", "vg", "comp", "cmpin", "irun", "ihold", "valid", "vdda
 
 
 def reads(time, irun, ihold, vdda):
-    """Ramp runs that follow an integrator hold step, in order."""
+    """Ramp runs that follow an integrator hold step, in order.
+
+    The level shifters can pass a short hold pulse while the supplies ramp, so the bench's
+    reset and signal reads are the last two runs found."""
     holds = intervals(time, ihold, vdda / 2)
     runs = intervals(time, irun, vdda / 2)
     found = []
@@ -23,13 +26,19 @@ def reads(time, irun, ihold, vdda):
     return found
 
 
-def crossing(time, ramp, col, start, end):
-    """First time in (start, end) where the falling ramp meets col."""
-    inside = (time >= start) & (time <= end)
+def crossing(time, ramp, col, start, end, period):
+    """First time in (start + period, end) where the falling ramp meets col.
+
+    Between the hold switch opening and the run switch closing the ramp swings by tens of
+    millivolts, below the column and back, and settles within the first count, so the search
+    starts one count in."""
+    inside = (time >= start + period) & (time <= end)
     index = np.nonzero(inside)[0]
     difference = ramp[index] - col[index]
+    if not len(index):
+        raise RecordError(f"read at {start:g} shorter than a count")
     if difference[0] <= 0:
-        raise RecordError(f"ramp starts below col in the read at {start:g}")
+        raise RecordError(f"ramp below col one count into the read at {start:g}")
     below = np.nonzero(difference <= 0)[0]
     if not len(below):
         raise RecordError(f"no crossing in the read at {start:g}")
@@ -102,11 +111,11 @@ def measure(path):
     found = reads(time, columns["irun"], columns["ihold"], vdda)
     if len(found) < 2:
         raise RecordError(f"{len(found)} reads found, two expected")
-    (reset_start, reset_end), (signal_start, signal_end) = found[0], found[1]
+    (reset_start, reset_end), (signal_start, signal_end) = found[-2], found[-1]
     ramp, col, comp = columns["ramp"], columns["col"], columns["comp"]
 
-    reset_time = crossing(time, ramp, col, reset_start, reset_end)
-    signal_time = crossing(time, ramp, col, signal_start, signal_end)
+    reset_time = crossing(time, ramp, col, reset_start, reset_end, period)
+    signal_time = crossing(time, ramp, col, signal_start, signal_end, period)
     step = value_at(time, col, reset_time) - value_at(time, col, signal_time)
     virtual_ground = columns["vg"]
     lsb = ramp_lsb(time, ramp, virtual_ground, signal_start, signal_end, period)

@@ -8,13 +8,17 @@ LSB = 0.977e-3
 
 def make_record(path, reset_gap_lsb=12.5, signal_lsb=102.4, code=None, slope_sign=1.0,
                 counts=240, drop_columns=(), truncate_at=None, signal_slope=1.0,
-                load_bend=0.0):
+                load_bend=0.0, powerup_pulse=False, start_kick=0.0):
     time = np.arange(0, counts * PERIOD, STEP)
     count = time / PERIOD
     vstart, col_reset = 1.5 + reset_gap_lsb * LSB, 1.5
     col_signal = col_reset - signal_lsb * LSB
     hold = ((count >= 8) & (count < 16)) | ((count >= 88) & (count < 96))
     run = ((count >= 16) & (count < 80)) | ((count >= 96) & (count < 224))
+    if powerup_pulse:
+        # a hold pulse and a run passed by the shifters while the supplies ramp
+        hold |= (count >= 1) & (count < 2)
+        run |= (count >= 3) & (count < 7)
     run_start = np.where(count < 88, 16, 96)
     slope = np.where(count < 88, 1.0, signal_slope) * slope_sign * LSB
     col = np.where(count < 88, col_reset, col_signal)
@@ -22,6 +26,10 @@ def make_record(path, reset_gap_lsb=12.5, signal_lsb=102.4, code=None, slope_sig
     # ramp output with it, while the charge on C_int falls by slope a count.
     ideal = vstart - slope * (count - run_start)
     ramp = np.where(run, (ideal + load_bend * col) / (1 + load_bend), vstart)
+    # the hold-to-run handover swings the ramp start_kick below the column for 2 ns
+    kicked = ((count >= 16) & (count < 16.1)) | ((count >= 96) & (count < 96.1))
+    if start_kick:
+        ramp = np.where(kicked, col - start_kick, ramp)
     virtual_ground = 1.5 - load_bend * (ramp - col)
     # comp_out holds the decision of the count's compare phase
     decision_time = (np.floor(count) + 1 / 3) * PERIOD

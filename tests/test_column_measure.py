@@ -95,3 +95,27 @@ def test_garbled_line_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(RecordError):
         measure(tmp_path / "none.dat")
+
+
+def test_powerup_pulse_before_the_reads_is_passed_over(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, powerup_pulse=True)
+    figures = measure(path)
+    assert figures["reset_crossing"] == 13
+    assert figures["signal_crossing"] == 115
+    assert figures["code_error_lsb"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_kick_below_the_column_as_a_read_starts_is_passed_over(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, start_kick=7e-3)
+    figures = measure(path)
+    assert figures["code"] == 102
+    assert figures["column_step_mv"] == pytest.approx(102.4 * LSB * 1e3, rel=1e-3)
+
+
+def test_ramp_below_the_column_a_count_in_fails(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, reset_gap_lsb=-0.5, code=0)
+    with pytest.raises(RecordError, match="below col"):
+        measure(path)
