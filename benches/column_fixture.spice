@@ -38,9 +38,15 @@ Vref vref_s 0 pwl(0 0 100n 1.2)
 Rref vref_s vref 1k
 Cvref vref 0 1p
 
-* clock, reset low from time zero, and start at 1.2 V
-Vclk clk_s 0 pulse(0 {vddl} 3.333n 0.1n 0.1n 3.233n 6.6667n)
-Rclk clk_s clk 100
+* 150 MHz clock as a digital ring, a nand with a half-period delay enabled at 3.383 ns
+* The logic runs in Icarus, so its clock needs no analog net; an analog pulse added about 40
+* of the 190 time steps of every count.
+Vclken clken_s 0 pwl(0 0 3.333n 0 3.433n {vddl})
+Aclken [clken_s] [clken] to_digital
+Aclk [clken d_clk] d_clk clock_gate
+.model clock_gate d_nand rise_delay=3.3333333n fall_delay=3.3333333n
+
+* reset low from time zero, and start at 1.2 V
 Vrstn rstn_s 0 pwl(0 0 {trstn} 0 {trstn+0.1n} {vddl})
 Rrstn rstn_s rst_n 100
 Vstart start_s 0 pwl(0 0 {trow-30n} 0 {trow-29.9n} {vddl} {trow+30n} {vddl} {trow+30.1n} 0)
@@ -51,8 +57,8 @@ Vlo lo 0 0
 * logic in Icarus, read_counts = 128, one threshold on every bridge
 .model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high=1.2 t_rise=0.1n t_fall=0.1n
-Ain [clk rst_n start lo lo lo hi lo lo lo lo lo lo lo comp_out]
-+ [d_clk d_rst_n d_start d_rc10 d_rc9 d_rc8 d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_comp] to_digital
+Ain [rst_n start lo lo lo hi lo lo lo lo lo lo lo comp_out]
++ [d_rst_n d_start d_rc10 d_rc9 d_rc8 d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_comp] to_digital
 Alogic [d_clk d_rst_n d_start d_rc10 d_rc9 d_rc8 d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_comp]
 + [d_cmp d_rst d_off d_smp d_shr d_hrst d_short d_hold d_run d_ref
 + d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_clipped] logic
