@@ -10,7 +10,7 @@ Vddd vddd 0 pwl(0 0 100n {vddl})
 
 Vclk clk_s 0 pulse(0 {vddl} 3.333n 0.1n 0.1n 3.233n 6.6667n)
 Rclk clk_s clk 100
-Vrstn rstn_s 0 pwl(0 0 200n 0 200.1n {vddl})
+Vrstn rstn_s 0 pwl(0 0 110n 0 110.1n {vddl})
 Rrstn rstn_s rst_n 100
 Vhi hi 0 pwl(0 0 100n {vddl})
 Vlo lo 0 0
@@ -27,7 +27,7 @@ Xdrv vdda vddd 0 l_cmp l_rst l_off l_smp l_shr l_hrst l_short l_hold l_run l_ref
 
 .control
 save vddl l_cmp l_run i(Vddl)
-tran 0.1n 780n
+tran 0.1n 690n
 rusage cputime
 linearize
 set wr_singlescale

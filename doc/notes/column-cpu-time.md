@@ -4,6 +4,8 @@ The first whole-column run, with reltol at 1e-4, took about 350 CPU-s for its fi
 
 We run the column benches at reltol 1e-3, which halved the iterations, and set xtrtol to 7, because ngspice otherwise cuts trtol to 1 wherever XSPICE devices are present (the d_cosim logic and its bridges); that took another third off. With the product's 256-count hold-off the column bench then took about 23 CPU-min a corner.
 
-The 150 MHz clock was an analog pulse source into an adc_bridge. The logic runs in Icarus, so the clock needs no analog net, and its two 0.1 ns edges added about 40 of the 190 time steps of every count. It is now a digital ring in the fixture, a d_nand enabled after 3.3 ns whose output feeds back with a half-period delay. At tt_3v3_27 the column bench went from about 23 to 14.3 CPU-min with the same code (104), crossings (10 and 114), drop per count (0.971 mV) and change between reads (-0.26 %). A maximum step of 1 ns on top of that saved nothing, so the tran line keeps its default.
+The 150 MHz clock was an analog pulse source into an adc_bridge. The logic runs in Icarus, so the clock needs no analog net, and its two 0.1 ns edges added about 40 of the 190 time steps of every count. It is now a digital ring in the fixture, a d_nand enabled after 3.3 ns whose output feeds back with a half-period delay. In a schematic run at tt_3v3_27 (`signoff sim`, column bench alone) the column bench went from about 23 to 14.3 CPU-min with the same code (104), crossings (10 and 114), drop per count (0.971 mV) and change between reads (-0.26 %). A maximum step of 1 ns on top of that saved nothing, so the tran line keeps its default.
 
-This is still above the plan's 12 CPU-min a corner, and stays on the pending list with the rest of the run's budget.
+The power bench's logic deck, 283 cells at transistor level, is its longer deck. A maximum step of 0.2 or 0.5 ns there ends in 'timestep too small' at the clock or at l_rst, so it keeps 0.1 ns; we release rst_n at 110 ns, just after the supply ramp, instead of 200 ns and stop at 690 ns, which takes it from about 16 to 12 CPU-min with the logic power within 0.3 % (0.1108 against 0.1110 mW, schematic, tt_3v3_27).
+
+The column bench is still above the plan's 12 CPU-min a corner, and stays on the pending list with the rest of the run's budget.
