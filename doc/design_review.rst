@@ -71,8 +71,8 @@ case stands in ``signoff/pending``.
      - serious
      - Only the three-flop phase ring runs at 150 MHz, the counters run once per count,
        the preamp takes 50 uA.
-     - power bench, logic as its stdcell netlist at transistor level (not built: the
-       logic alone takes about 31 CPU-s a count at transistor level)
+     - power bench, with the logic as its stdcell netlist at transistor level over 8
+       counts of a reset read beside the whole column over 32 counts of a signal read
    * - R8
      - The noise budget left out the ramp's integrated current noise and the OTA.
      - serious
