@@ -62,5 +62,6 @@ let corr = v(xc.trp) - v(xc.trn)
 set wr_singlescale
 set wr_vecnames
 wrdata decisions.txt comp vddl inp corr
+rusage trantime traniter tranpoints
 .endc
 .end

@@ -8,9 +8,10 @@
 .func odsize(j) = j < 0.5 ? 0.25e-3 : (j < 1.5 ? 0.5e-3 : (j < 2.5 ? 0.75e-3 : (j < 3.5 ? 1e-3 : (j < 4.5 ? 1.5e-3 : (j < 5.5 ? 2e-3 : 3e-3)))))
 .func pairv(p, q) = (1 - q)*(p < 6.5 ? -0.5 : 0.5) + q*(p < 6.5 ? 1 : -1)*odsize(p - 7*floor(p/7))
 .func step(n) = n < 112 ? 0 : (n < 143 ? -1.5e-3 + 1e-4*(n - 112) : pairv(floor((n - 143)/2), (n - 143) - 2*floor((n - 143)/2)))
-Vdd vdda 0 {vdd}
-Vdl vddl 0 {vddl}
-Vsc vscs 0 1.6
+* supplies ramp from 0
+Vdd vdda 0 pwl(0 0 100n {vdd})
+Vdl vddl 0 pwl(0 0 100n {vddl})
+Vsc vscs 0 pwl(0 0 100n 1.6)
 Br rs 0 v=v(cols) + step(cnt(time)) + (step(cnt(time) + 1) - step(cnt(time)))*blend(time)
 * phases, 20 ns count, 0.4 ns gaps, 0.15 ns edges
 Vcmp pcmp 0 pulse(0 {vdd} 0.125n 0.15n 0.15n 6.117n 20n)
@@ -39,7 +40,7 @@ R11 phr hrst 500
 R12 phrb hrst_b 500
 
 * column and integrator output stand-ins
-Vc cols 0 {vcol}
+Vc cols 0 pwl(0 0 100n {vcol})
 Rc cols col 10k
 Cc col 0 1.5p
 Rr rs ramp 2k
@@ -54,18 +55,14 @@ Xc vdda vddl 0 col ramp ib_pre ib_aux vsc cmp cmp_b rst rst_b off off_b smp smp_
 * logic input
 Cl comp_out 0 5f
 .control
-save v(comp_out) v(vddl) v(rs) v(cols) v(xc.xpre.tail)
-op
-if v(xc.xpre.tail) < 1.5
-  echo "operating point failed"
-  quit 1
-end
-tran 0.5n 3420n
+save v(comp_out) v(vddl) v(rs) v(cols)
+tran 0.5n 3420n uic
 let comp = v(comp_out)
 let vddl = v(vddl)
 let inp = v(rs) - v(cols)
 set wr_singlescale
 set wr_vecnames
 wrdata decisions.txt comp vddl inp
+rusage trantime traniter tranpoints
 .endc
 .end

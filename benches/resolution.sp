@@ -6,11 +6,17 @@
 * input moves to the next count's value 8 ns into a count, in the reset phase, over 0.2 ns
 .func blend(t) = min(max((t - 2e-8*floor(t/2e-8) - 8e-9)/2e-10, 0), 1)
 .func size(j) = j < 0.5 ? 1e-3 : (j < 1.5 ? 0.7e-3 : (j < 2.5 ? 0.5e-3 : (j < 3.5 ? 0.4e-3 : 0.3e-3)))
-.func pairs(k) = -0.9e-3 + 0.15e-3*floor((k - 26*floor(k/26))/2) + ((k - 2*floor(k/2)) < 0.5 ? 0.5 : -0.5)*size(floor(k/26))
-.func step(n) = n < 112 ? 0 : (n < 143 ? -1.5e-3 + 1e-4*(n - 112) : pairs(n - 143))
-Vdd vdda 0 {vdd}
-Vdl vddl 0 {vddl}
-Vsc vscs 0 1.6
+* pair k of a row of centres from -0.9 mV, spaced d, at centre plus and minus s/2
+.func pair(k, d, s) = -0.9e-3 + d*floor(k/2) + ((k - 2*floor(k/2)) < 0.5 ? 0.5 : -0.5)*s
+.func coarse(k) = pair(k - 26*floor(k/26), 0.15e-3, size(floor(k/26)))
+* below 0.3 mV the centres are spaced half a step, so that one lies within a quarter step of any trip
+* ngspice finds no user function right after a '?', so each branch is bracketed
+.func fine(k) = k < 38 ? (pair(k, 0.1e-3, 0.2e-3)) : (k < 88 ? (pair(k - 38, 0.075e-3, 0.15e-3)) : pair(k - 88, 0.05e-3, 0.1e-3))
+.func step(n) = n < 112 ? 0 : (n < 173 ? -1.5e-3 + 5e-5*(n - 112) : (n < 303 ? (coarse(n - 173)) : fine(n - 303)))
+* supplies ramp from 0
+Vdd vdda 0 pwl(0 0 100n {vdd})
+Vdl vddl 0 pwl(0 0 100n {vddl})
+Vsc vscs 0 pwl(0 0 100n 1.6)
 Br rs 0 v=v(cols) + step(cnt(time)) + (step(cnt(time) + 1) - step(cnt(time)))*blend(time)
 * phases, 20 ns count, 0.4 ns gaps, 0.15 ns edges
 Vcmp pcmp 0 pulse(0 {vdd} 0.125n 0.15n 0.15n 6.117n 20n)
@@ -39,7 +45,7 @@ R11 phr hrst 500
 R12 phrb hrst_b 500
 
 * column and integrator output stand-ins
-Vc cols 0 {vcol}
+Vc cols 0 pwl(0 0 100n {vcol})
 Rc cols col 10k
 Cc col 0 1.5p
 Rr rs ramp 2k
@@ -54,18 +60,14 @@ Xc vdda vddl 0 col ramp ib_pre ib_aux vsc cmp cmp_b rst rst_b off off_b smp smp_
 * logic input
 Cl comp_out 0 5f
 .control
-save v(comp_out) v(vddl) v(rs) v(cols) v(xc.xpre.tail)
-op
-if v(xc.xpre.tail) < 1.5
-  echo "operating point failed"
-  quit 1
-end
-tran 0.5n 5460n
+save v(comp_out) v(vddl) v(rs) v(cols)
+tran 0.5n 9300n uic
 let comp = v(comp_out)
 let vddl = v(vddl)
 let inp = v(rs) - v(cols)
 set wr_singlescale
 set wr_vecnames
 wrdata decisions.txt comp vddl inp
+rusage trantime traniter tranpoints
 .endc
 .end

@@ -15,9 +15,12 @@ INPUT_AT = 3e-9
 
 SETTLE_COUNTS = 112
 SWEEP_COUNTS = 31
-RESOLUTION_SWEEP = (-1.5e-3, 0.1e-3)
-RESOLUTION_STEPS = (1.0e-3, 0.7e-3, 0.5e-3, 0.4e-3, 0.3e-3)
-RESOLUTION_CENTERS = tuple(-0.9e-3 + 0.15e-3 * index for index in range(13))
+SWEEP = (-1.5e-3, 0.1e-3)
+# The resolution sweep's 0.05 mV puts the trip within 0.025 mV, a quarter of the smallest step.
+RESOLUTION_SWEEP = (-1.5e-3, 0.05e-3)
+RESOLUTION_SWEEP_COUNTS = 61
+RESOLUTION_STEPS = (1.0e-3, 0.7e-3, 0.5e-3, 0.4e-3, 0.3e-3, 0.2e-3, 0.15e-3, 0.1e-3)
+CENTER_SPAN = (-0.9e-3, 0.9e-3)
 OVERDRIVE = 0.5
 OVERDRIVE_TESTS = (0.25e-3, 0.5e-3, 0.75e-3, 1.0e-3, 1.5e-3, 2.0e-3, 3.0e-3)
 OFFSET_COUNTS = 256
@@ -26,7 +29,7 @@ UPDATE_EVERY = 16
 # end of the offset phase of the count that shares; in compare the triode gates follow the preamp output
 CORRECTION_AT = 19.5e-9
 # schedule and record must agree this well
-TOLERANCE = 20e-6
+TOLERANCE = 5e-6
 
 
 def sample(time, signal, moments):
@@ -73,33 +76,40 @@ def sweep_inputs(start, step, count):
     return start + step * np.arange(count)
 
 
+def centers(step):
+    """Centres of one step's pairs, spaced at most half the step, so that one lies within step/4 of any trip."""
+    spacing = min(0.15e-3, step / 2)
+    number = int(round((CENTER_SPAN[1] - CENTER_SPAN[0]) / spacing)) + 1
+    return CENTER_SPAN[0] + spacing * np.arange(number)
+
+
 def resolution_schedule():
     values = [0.0] * SETTLE_COUNTS
-    values += list(sweep_inputs(*RESOLUTION_SWEEP, SWEEP_COUNTS))
+    values += list(sweep_inputs(*RESOLUTION_SWEEP, RESOLUTION_SWEEP_COUNTS))
     for step in RESOLUTION_STEPS:
-        for center in RESOLUTION_CENTERS:
+        for center in centers(step):
             values += [center + step / 2, center - step / 2]
     return np.array(values)
 
 
 def resolution_step(decided, inputs):
-    """Smallest step whose pairs centred within step/4 of the trip all decide right."""
+    """Smallest step whose pairs centred within step/4 of the trip all decide right, and every larger step too."""
     first = SETTLE_COUNTS
-    trip = trip_point(inputs[first:first + SWEEP_COUNTS], decided[first:first + SWEEP_COUNTS])
-    index = first + SWEEP_COUNTS
+    last = first + RESOLUTION_SWEEP_COUNTS
+    trip = trip_point(inputs[first:last], decided[first:last])
+    index = last
     passed = {}
     for step in RESOLUTION_STEPS:
         tried = 0
         right = True
-        for center in RESOLUTION_CENTERS:
+        for center in centers(step):
             if abs(center - trip) <= step / 4 + 1e-9:
                 tried += 1
                 right = right and bool(decided[index]) and not bool(decided[index + 1])
             index += 2
-        if tried:
-            passed[step] = right
-    if not passed:
-        raise RecordError(f"trip {trip * 1e3:.3f} mV lies outside the tested centres")
+        if not tried:
+            raise RecordError(f"trip {trip * 1e3:.3f} mV lies outside the centres of the {step * 1e3:.2f} mV step")
+        passed[step] = right
     best = None
     for step in sorted(passed, reverse=True):
         if not passed[step]:
@@ -112,7 +122,7 @@ def resolution_step(decided, inputs):
 
 def overdrive_schedule():
     values = [0.0] * SETTLE_COUNTS
-    values += list(sweep_inputs(*RESOLUTION_SWEEP, SWEEP_COUNTS))
+    values += list(sweep_inputs(*SWEEP, SWEEP_COUNTS))
     for sign in (1, -1):
         for test in OVERDRIVE_TESTS:
             values += [-sign * OVERDRIVE, sign * test]

@@ -48,24 +48,58 @@ def test_sweep_without_crossing_fails():
         measure.trip_point(inputs, inputs > 5e-3)
 
 
-def test_ideal_comparator_resolves_the_smallest_step():
+@pytest.mark.parametrize("trip", [0.2e-3, 0.022e-3, -0.61e-3, 0.013e-3])
+def test_ideal_comparator_resolves_the_smallest_step(trip):
     schedule = measure.resolution_schedule()
-    step, trip = measure.resolution_step(ideal(schedule, 0.2e-3), schedule)
-    assert trip == pytest.approx(0.2e-3, abs=0.06e-3)
-    assert step == pytest.approx(0.3e-3)
+    step, found = measure.resolution_step(ideal(schedule, trip), schedule)
+    assert found == pytest.approx(trip, abs=0.026e-3)
+    assert step == pytest.approx(0.1e-3)
 
 
-def test_memory_limits_the_step():
-    schedule = measure.resolution_schedule()
-    decided = ideal(schedule, 0.05e-3)
-    # after the sweep it repeats its last decision unless the input is 0.12 mV from the trip
-    first = measure.SETTLE_COUNTS + measure.SWEEP_COUNTS
+def remember(schedule, trip, near):
+    """Ideal after the sweep, except that it repeats its last decision within near of the trip."""
+    decided = ideal(schedule, trip)
+    first = measure.SETTLE_COUNTS + measure.RESOLUTION_SWEEP_COUNTS
     for number in range(first, len(decided)):
-        if abs(schedule[number] - 0.05e-3) < 0.12e-3:
+        if abs(schedule[number] - trip) < near:
             decided[number] = decided[number - 1]
-    step, trip = measure.resolution_step(decided, schedule)
-    assert trip == pytest.approx(0.05e-3, abs=1e-9)
-    assert step == pytest.approx(0.5e-3)
+    return decided
+
+
+@pytest.mark.parametrize("trip, near, expected", [(0.06e-3, 0.12e-3, 0.5e-3), (0.022e-3, 0.03e-3, 0.15e-3),
+                                                  (0.022e-3, 0.06e-3, 0.2e-3)])
+def test_memory_limits_the_step(trip, near, expected):
+    schedule = measure.resolution_schedule()
+    step, found = measure.resolution_step(remember(schedule, trip, near), schedule)
+    assert found == pytest.approx(trip, abs=0.026e-3)
+    assert step == pytest.approx(expected)
+
+
+def test_a_miss_at_a_large_step_stops_the_search():
+    schedule = measure.resolution_schedule()
+    decided = ideal(schedule, 0.2e-3)
+    # the 0.7 mV pairs all decided the wrong way round, the smaller steps right
+    first = measure.SETTLE_COUNTS + measure.RESOLUTION_SWEEP_COUNTS + 2 * len(measure.centers(1.0e-3))
+    for number in range(first, first + 2 * len(measure.centers(0.7e-3))):
+        decided[number] = not decided[number]
+    step, _ = measure.resolution_step(decided, schedule)
+    assert step == pytest.approx(1.0e-3)
+
+
+def test_unresolved_largest_step_fails():
+    schedule = measure.resolution_schedule()
+    decided = ideal(schedule, 0.2e-3)
+    first = measure.SETTLE_COUNTS + measure.RESOLUTION_SWEEP_COUNTS
+    decided[first:] = ~decided[first:]
+    with pytest.raises(RecordError, match="largest step"):
+        measure.resolution_step(decided, schedule)
+
+
+def test_every_step_has_a_centre_near_any_trip():
+    for step in measure.RESOLUTION_STEPS:
+        grid = measure.centers(step)
+        assert grid[0] == pytest.approx(-0.9e-3) and grid[-1] == pytest.approx(0.9e-3)
+        assert np.max(np.diff(grid)) <= step / 2 + 1e-12
 
 
 def test_trip_outside_the_centres_fails():
