@@ -45,8 +45,8 @@ The preamp's CMFB sense gates have their own pins (senp, senn) so that the stabi
 
 | Bench | Figure | What it does |
 |---|---|---|
-| benches/resolution.sp | step_mv | after 112 counts for the loop, a 0.1 mV sweep finds the trip point, then pairs of counts at centre plus and minus step/2 for steps of 1.0 to 0.3 mV; a step passes when every pair centred within step/4 of the trip decides right |
-| benches/overdrive.sp | recovery_mv | after the same settling and sweep, counts of -500 mV then +x, and +500 mV then -x, for x from 0.25 to 3 mV; the worse sign's smallest x above which every test decides right |
+| benches/resolution.sp | step_mv | supplies ramped from 0 in 100 ns, 112 counts for the loop, a 0.05 mV sweep finds the trip point, then pairs of counts at centre plus and minus step/2 for steps of 1.0 to 0.1 mV; a step passes when every pair centred within step/4 of the trip decides right, and so did every larger step |
+| benches/overdrive.sp | recovery_mv | supplies ramped from 0 as above, 112 counts and a 0.1 mV sweep, then counts of -500 mV then +x, and +500 mV then -x, for x from 0.25 to 3 mV; the worse sign's smallest x above which every test decides right |
 | benches/offset.sp | offset_mv, correction_1 to correction_16 | supplies ramped from 0 in 100 ns, 256 counts, then a 0.2 mV sweep over plus and minus 3 mV; the correction is trp minus trn at the end of the offset phase of each share count |
 | benches/offset_hold.sp | offset_mv | as offset.sp with the hold nodes started by .ic at the parameter hold (0 V or vdda) |
 | benches/cmfb_loop.sp | cmfb_phase_margin_deg | the preamp in compare with its loads, the common-mode loop opened at senp and senn in ac |
