@@ -55,19 +55,22 @@ The figures are worked out by gencolumn/comparator_measure.py from the decisions
 
 ## Results
 
-Schematic with estimated wire loads, tt_3v3_27, from `signoff sim build/dev/comparator.toml BENCH --corner tt_3v3_27`:
+Schematic with estimated wire loads, from `signoff sim signoff/gencolumn.toml BENCH`. Resolution and overdrive are at tt_3v3_27; the offset runs are at all four corners with CI's seed set and with `--seed 2`:
 
 | Bench | Figure | Value | Limit | CPU time |
 |---|---|---|---|---|
-| resolution | step_mv | 0.3 (the smallest step tried), trip at +0.35 mV | at most 0.5, stretch 0.3 | 126 s |
-| overdrive | recovery_mv | 0.6 | at most 1.0 | 86 s |
-| offset, 8 mismatch samples | offset_mv | 0.1 to 1.1, sigma 0.41 | at most 2 | 119 s per sample |
+| resolution | step_mv | 0.1 (the smallest step tried), trip at +0.375 mV | at most 0.5, stretch 0.3 | about 150 s |
+| overdrive | recovery_mv | 0.6, trip at +0.35 mV | at most 1.0 | about 55 s |
+| offset, CI's 8 samples a corner | offset_mv | 0.1 to 1.3 (tt 1.1, ss_3v0_85 1.3, ss_3v0_m20 0.9, ff_3v6_m20 1.3) | at most 2 | 94 to 165 s a sample |
+| offset, second seed set | offset_mv | 0.1 to 0.9 | at most 2 | |
 | cmfb_loop | cmfb_phase_margin_deg | 64 at 137 MHz | at least 45 | a few seconds |
+
+The CPU times of the offset bench moved with the other simulations on the machine; the note on the offset bench's run time compares the decks by their steps. At tt, ss_3v0_85 and ss_3v0_m20 the second seed set was run with a trapezoidal deck, which gave the same trips as the bench's deck in all eight samples at ff_3v6_m20 but stopped in one sample at ss_3v0_m20; that sample gives 0.1 mV with the bench's deck. The trips sit about 0.4 mV above zero without mismatch, as the note on that shift explains.
 
 The offset bench finds the trip with a 0.2 mV sweep, so each offset is good to 0.1 mV. Its corrections settle within five updates in every sample, about 75% of the way in the first update.
 
-At tt_3v3_27 without mismatch the trip point sits at about +0.4 mV. Most of it is switch charge that the column's 10 kohm source impedance turns into a dc shift of col, while the ramp's 2 kohm keeps its own share five times smaller. In the column this shift is the same in both reads, so CDS removes it.
+At tt_3v3_27 without mismatch the trip point sits at about +0.4 mV. It comes from the series switches' kick at the start of compare, which the column's 1.5 pF and 10 kohm and the ramp's 0.1 pF and 2 kohm take up differently, and not from a dc shift of col, which is only about 0.1 mV at the strobe. In the column it is the same in both reads, so CDS removes it.
 
-At ss_3v0_85, ss_3v0_m20 and ff_3v6_m20 (no mismatch) resolution gave 0.3 mV and overdrive recovery 0.6 mV, and the CMFB margin was 59, 76 and 75 degrees. The offset mismatch run at those three corners, the input common-mode range of 0.7 to 1.6 V, and the crossings have not been run yet.
+At ss_3v0_85, ss_3v0_m20 and ff_3v6_m20 (no mismatch), with the earlier sweep that stopped at 0.3 mV and an operating point at the start, resolution gave 0.3 mV and overdrive recovery 0.6 mV, and the CMFB margin was 59, 76 and 75 degrees. The input common-mode range of 0.7 to 1.6 V and the crossings have not been run yet.
 
 With the hold nodes started by .ic at 0 V and at vdda (benches/offset_hold.sp, hold = 0 and 3.3) the offset at tt_3v3_27 was 0.3 mV in both runs, and the corrections were the same to 0.1 uV from the first update, because the hold reset while hrst is high sets both nodes to vsc before the loop starts.
