@@ -59,13 +59,13 @@ Schematic with estimated wire loads, from `signoff sim signoff/gencolumn.toml BE
 
 | Bench | Figure | Value | Limit | CPU time |
 |---|---|---|---|---|
-| resolution | step_mv | 0.1 (the smallest step tried), trip at +0.375 mV | at most 0.5, stretch 0.3 | about 150 s |
-| overdrive | recovery_mv | 0.6, trip at +0.35 mV | at most 1.0 | about 55 s |
+| resolution | step_mv | 0.1 (the smallest step tried), trip at +0.375 mV | at most 0.5, stretch 0.3 | 213 s |
+| overdrive | recovery_mv | 0.6, trip at +0.35 mV | at most 1.0 | 80 s |
 | offset, CI's 8 samples a corner | offset_mv | 0.1 to 1.3 (tt 1.1, ss_3v0_85 1.3, ss_3v0_m20 0.9, ff_3v6_m20 1.3) | at most 2 | 94 to 165 s a sample |
 | offset, second seed set | offset_mv | 0.1 to 0.9 | at most 2 | |
 | cmfb_loop | cmfb_phase_margin_deg | 64 at 137 MHz | at least 45 | a few seconds |
 
-The CPU times of the offset bench moved with the other simulations on the machine; the note on the offset bench's run time compares the decks by their steps. At tt, ss_3v0_85 and ss_3v0_m20 the second seed set was run with a trapezoidal deck, which gave the same trips as the bench's deck in all eight samples at ff_3v6_m20 but stopped in one sample at ss_3v0_m20; that sample gives 0.1 mV with the bench's deck. The trips sit about 0.4 mV above zero without mismatch, as the note on that shift explains.
+The resolution bench, now 465 counts, is over its plan of 2 CPU-min. The CPU times of the offset bench moved with the other simulations on the machine; the note on the offset bench's run time compares the decks by their steps. At tt, ss_3v0_85 and ss_3v0_m20 the second seed set was run with a trapezoidal deck, which gave the same trips as the bench's deck in all eight samples at ff_3v6_m20 but stopped in one sample at ss_3v0_m20; that sample gives 0.1 mV with the bench's deck. The trips sit about 0.4 mV above zero without mismatch, as the note on that shift explains.
 
 The offset bench finds the trip with a 0.2 mV sweep, so each offset is good to 0.1 mV. Its corrections settle within five updates in every sample, about 75% of the way in the first update.
 

@@ -17,4 +17,4 @@ We ran samples of the second seed set (`--seed 2`) with each change, all else eq
 
 Looser tolerances on gear take a third of the steps off, but they move the trip up by one sweep step, +0.2 mV, in most samples: the trip depends on the input kick at the start of compare, which larger steps smear. Trapezoidal steps at the same reltol keep all eight trips at ff_3v6_m20 and take a quarter of the iterations off, but one sample at ss_3v0_m20 then stops with a time step too small at node cmp, with or without damping, where gear runs through. A run that stops gives no figure, so the deck stays as it was, and the offset bench is still over its budget. The next thing to try is fewer steps at the edges themselves, since a 2 ns limit alone saves only about 4 %.
 
-The times also move with other work on the machine: the deck took 70 to 96 CPU-s a sample at ff_3v6_m20, depending on how many other simulations were running.
+The times also move with other work on the machine: the deck took 70 to 96 CPU-s a sample at ff_3v6_m20 in these trials, and 94 to 165 CPU-s a sample over the four corners in the run with CI's seed set, with two to four other simulations running.
