@@ -215,14 +215,19 @@ case stands in ``signoff/pending``.
        fallback, resolution stops at 0.3 mV, and half of the circuit files put a
        device's reason on the line below it.
      - minor
-     - Reasons now stand beside their devices in bias, pixel and column_sink; the
-       resolution sweep is not extended yet.
-     - open in ``signoff/pending``
+     - Both benches ramp their supplies from 0 and start with ``uic``, so no operating
+       point is sought; the resolution sweep tries steps from 1 mV down to 0.1 mV; every
+       circuit file puts a device's reason on its own line.
+     - resolution and overdrive rows at every corner (0.1 mV and 0.6 mV at
+       tt_3v3_27, ``signoff sim``)
    * - C10
      - The offset has little margin under mismatch with another seed set (2.1 mV at
        ff_3v6_m20).
      - serious
-     - Not repaired yet.
+     - Not repaired yet. Without mismatch the trip sits about 0.4 mV high: the series
+       switches' kick at the start of compare settles differently on the column side
+       (1.5 pF, 10 kOhm) and the ramp side (0.1 pF, 2 kOhm). A second seed set now gives
+       at most 0.9 mV and CI's seeds 1.3 mV.
      - offset row and a recorded run with a second seed set; open in ``signoff/pending``
    * - C11
      - A record with a repeated time point is refused.
