@@ -88,6 +88,6 @@ echo "code = $&code"
 echo "clipped = $&clip"
 echo "code_valid_us = $&valid_us"
 echo "ramp_run_us = $&run_us"
-rusage cputime
+rusage trantime traniter tranpoints
 .endc
 .end

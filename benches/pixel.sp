@@ -47,7 +47,7 @@ Xsink col_k ib_sink 0 column_sink
 set num_threads=1
 save col xpix.fd pd vpsink#branch xpk.qm xpk.r1 xpk.s1 xpk.r2 xpk.s2 xpk.col1 ib_sink
 tran 1n 7.7u
-rusage cputime
+rusage trantime traniter tranpoints
 
 * reset level and drift over 0.2 to 5 us after the reset falls
 let t0 = trst + 200n

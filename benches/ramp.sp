@@ -89,7 +89,7 @@ Xload rampout colref cmp cmp_b vdda 0 ramp_load
 .control
 save v(rampout) i(vdd) v(xdut.x) v(xdut.vgp) v(xdut.xref.vgr) v(xdut.xref.dr) v(xdut.xref.ao) v(xdut.vg) v(xdut.vcp) v(ib_ref)
 tran 1n $&tstop
-rusage cputime
+rusage trantime traniter tranpoints
 
 * ramp start after a ramp left 1 V low
 let th = $&tr - 1n

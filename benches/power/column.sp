@@ -15,7 +15,7 @@
 .control
 save vdda vddl in_cmp xcol.irun xcol.ihold i(Vdd) i(Vddl) i(Vpixs)
 tran 0.25n $&tstop uic
-rusage cputime
+rusage trantime traniter tranpoints
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -28,7 +28,7 @@ Xdrv vdda vddd 0 l_cmp l_rst l_off l_smp l_shr l_hrst l_short l_hold l_run l_ref
 .control
 save vddl l_cmp l_run i(Vddl)
 tran 0.1n 690n
-rusage cputime
+rusage trantime traniter tranpoints
 linearize
 set wr_singlescale
 set wr_vecnames
