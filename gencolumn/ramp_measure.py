@@ -1,6 +1,8 @@
 """Slope and crossing measurements on a ramp record sampled once per count."""
 import numpy as np
 
+from gencolumn.record import RecordError, read_wrdata
+
 COUNT = 20e-9
 TARGET_DROP = 1.0 / 1024
 
@@ -9,18 +11,13 @@ class RampError(ValueError):
     """A ramp record that cannot give the asked figure."""
 
 
-def read_wrdata(path, columns=1):
-    """Time and the first `columns` signals of an ngspice wrdata file."""
+def read_record(path, names=("ramp",)):
+    """Time and the named signals of a wrdata record with vector names and one time scale."""
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise RampError(f"unreadable record {path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] < 2 * columns:
-        raise RampError(f"record {path} has {data.shape[0]} rows of {data.shape[1]} columns")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise RampError(f"time runs backwards in {path}")
-    return time, [data[:, 2 * index + 1] for index in range(columns)]
+        columns = read_wrdata(path, ("time",) + tuple(names))
+    except RecordError as error:
+        raise RampError(str(error)) from error
+    return columns["time"], [columns[name] for name in names]
 
 
 def sample_counts(time, value, start, counts, phase=19e-9):
@@ -75,3 +72,25 @@ def gain_error_pct(samples, high, low):
         raise RampError("the upper level must lie above the lower one")
     codes = crossing_count(samples, low) - crossing_count(samples, high)
     return 100.0 * (codes / (high - low) / 1024.0 - 1.0)
+
+
+def read_crossing(ramp, column):
+    """Fractional count and column level where a read's ramp first meets its column."""
+    ramp = np.asarray(ramp, dtype=float)
+    column = np.asarray(column, dtype=float)
+    if ramp.shape != column.shape:
+        raise RampError("ramp and column records differ in length")
+    count = crossing_count(ramp - column, 0.0)
+    return count, float(np.interp(count, np.arange(len(column)), column))
+
+
+def cds_gain_error_pct(reset_ramp, reset_column, signal_ramp, signal_column):
+    """Code of a reset read and a signal read against 1024 codes per volt of column step, in %.
+
+    Each read is sampled once per count from its own start, as the counter counts it."""
+    reset_count, reset_level = read_crossing(reset_ramp, reset_column)
+    signal_count, signal_level = read_crossing(signal_ramp, signal_column)
+    step = reset_level - signal_level
+    if step <= 0:
+        raise RampError(f"signal read column {signal_level:.4f} V is not below the reset read's {reset_level:.4f} V")
+    return 100.0 * ((signal_count - reset_count) / step / 1024.0 - 1.0)
