@@ -1,5 +1,8 @@
-"""Conversion gain trim: per-word slopes at 27 C and 3.3 V, then the chosen word at the point."""
+"""Conversion gain trim: per-word drops at 27 C and 3.3 V, then the chosen word at the point."""
+import fcntl
+import hashlib
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -7,25 +10,43 @@ from pathlib import Path
 import numpy as np
 
 from gencolumn.spice import ROOT, SimulationError, run_deck
-from gencolumn.ramp_measure import (COUNT, TARGET_DROP, RampError, drop_per_count, gain_error_pct,
-                                    nearest_word, read_wrdata, sample_counts)
+from gencolumn.ramp_measure import (COUNT, TARGET_DROP, RampError, cds_gain_error_pct, drop_per_count,
+                                    read_record, sample_counts)
 
 NOMINAL_WORD = 15
-FIRST_WORDS = (15, 0, 31, 15)
-SEGMENT = 24
-SKIP = 7
+WORDS = (15, 0, 31, 15)
 LEAD_IN = 16
-START_SKIP = 4
-# The ramp starts where the product's first row does: the supplies ramp from 0, counts
-# start at the first clock after rst_n, and the logic holds off 256 counts.
-FIRST_COUNT = 403.33e-9
-PRESETTLE = FIRST_COUNT + 256 * 20e-9
-RAMP_UP = 100e-9
-VREF = 1.2
-VSTART = 1.51
-HIGH, LOW = 1.45, 0.85
-EDGE = 0.15e-9
+SEGMENT = 16
+SKIP = 6
+WINDOW = 8
+PHASE = COUNT / 3
+EDGE = 0.3e-9
+LOGIC_EDGE = 0.1e-9
 SOURCE_OHMS = 500
+# A point run takes about 25 CPU-min at tt, longer than run_deck's default allows.
+RUN_LIMIT = 3 * 3600
+
+# The supplies ramp from 0 and rst_n rises at 400 ns; the logic's synchroniser starts
+# count 0 at 416.67 ns, holds off 256 counts and starts the row in count 256, as in the
+# column bench. A row is the product's: 8 counts short, 8 hold, a 64-count reset read,
+# 8 short, 8 hold and the signal read.
+RAMP_UP = 100e-9
+RST_N = 400e-9
+FIRST_COUNT = 416.67e-9
+HOLD_OFF = 256
+SHORT = 8
+HOLD = 8
+RESET_READ = 64
+SIGNAL_READ = 672
+REF_COUNT = 6
+SAMPLE_COUNT = 14
+
+VREF = 1.2
+HIGH, LOW = 1.45, 0.85
+GAP_TO_RESET = 0.012
+VSTART = HIGH + GAP_TO_RESET
+WORD_COLUMN = 1.40
+LOGIC_LINES = ("cmp", "rst", "off", "smp", "shr", "hrst", "short", "hold", "run", "ref")
 
 
 def units(word):
@@ -46,8 +67,12 @@ def predict_word(drops, target=TARGET_DROP):
     return min(range(32), key=lambda word: abs(gain * units(word) + offset - target))
 
 
+def count_start(count, origin=FIRST_COUNT):
+    return origin + count * COUNT
+
+
 def pwl(points):
-    return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    return "PWL(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
 def step_points(changes, low, high, start_level):
@@ -62,93 +87,221 @@ def step_points(changes, low, high, start_level):
     return points
 
 
-def driven(name, net, points):
-    return f"V{name} {net}_s 0 {pwl(points)}\nR{name} {net}_s {net} {SOURCE_OHMS}\n"
+def pulse_points(spans, high):
+    """PWL of a logic line that is high in each (start, end) span, with the logic's edges."""
+    points = [(0, high if spans and spans[0][0] <= 0 else 0)]
+    for start, end in spans:
+        if start > 0:
+            points += [(start, 0), (start + LOGIC_EDGE, high)]
+        if end is not None:
+            points += [(end, high), (end + LOGIC_EDGE, 0)]
+    return points
 
 
-def includes(header, netlist):
+def reads_schedule(read_lengths):
+    """Integrator steps from the row start: short, hold and a run for each read."""
+    steps = [(0, "run")]
+    count = HOLD_OFF
+    starts = []
+    for length in read_lengths:
+        steps += [(count, "short"), (count + SHORT, "hold"), (count + SHORT + HOLD, "run")]
+        count += SHORT + HOLD
+        starts.append(count)
+        count += length
+    return steps, starts, count
+
+
+def logic_spans(steps, end, origin=FIRST_COUNT, rst_n=RST_N):
+    """High spans of each logic output, as the column logic makes them, to the end of the run.
+
+    The ring rests in the offset phase until count 0. The reference strobe is the reset
+    phase of every count 6 of 8, the SC sample the offset phase of count 14 of 16 and the
+    share the compare phase after it. The integrator lines change at the start of a count."""
+    spans = {name: [] for name in LOGIC_LINES}
+    spans["off"].append((0, count_start(0, origin)))
+    spans["hrst"].append((0, rst_n))
+    for count in range(end + 2):
+        start = count_start(count, origin)
+        spans["cmp"].append((start, start + PHASE))
+        spans["rst"].append((start + PHASE, start + 2 * PHASE))
+        spans["off"].append((start + 2 * PHASE, start + COUNT))
+        if count % 8 == REF_COUNT:
+            spans["ref"].append((start + PHASE, start + 2 * PHASE))
+        if count % 16 == SAMPLE_COUNT:
+            spans["smp"].append((start + 2 * PHASE, start + COUNT))
+        if count % 16 == SAMPLE_COUNT + 1:
+            spans["shr"].append((start, start + PHASE))
+    bounds = [(count, phase) for count, phase in steps] + [(None, None)]
+    for (count, phase), (following, _) in zip(bounds, bounds[1:]):
+        spans[phase].append((0 if count == 0 else count_start(count, origin),
+                             None if following is None else count_start(following, origin)))
+    return spans
+
+
+def includes(header, netlist, cells):
     lines = [f".include {header}", f".include {netlist}"]
-    for cell in ("bias", "ramp_reference", "ota", "integrator", "ramp"):
+    for cell in cells:
         lines.append(f".include {ROOT / 'circuits' / (cell + '.spice')}")
-    lines.append(f".include {ROOT / 'benches' / 'ramp_load.spice'}")
     return "\n".join(lines) + "\n"
 
 
-def ramp_deck(header, netlist, vdd, vddl, temp, words, counts, colref, record):
-    """From a supply ramp, hold through the hold-off, then a ramp of `counts` counts with the
-    word schedule `words`."""
-    run = PRESETTLE
-    stop = run + counts * COUNT + 30e-9
-    text = f"* trim ramp\n{includes(header, netlist)}.options method=gear reltol=1e-4\n"
-    text += f"Vdd vdda 0 {pwl([(0, 0), (RAMP_UP, vdd)])}\nVddl vddl 0 {pwl([(0, 0), (RAMP_UP, vddl)])}\n"
-    text += f"Vref vref_s 0 {pwl([(0, 0), (RAMP_UP, VREF)])}\nRref vref_s vref {SOURCE_OHMS}\n"
+def supplies(vdd, vddl):
+    text = ""
+    for net, level in (("vdda", vdd), ("vddl", vddl), ("vddlb", vddl)):
+        text += f"V{net} {net} 0 {pwl([(0, 0), (RAMP_UP, level)])}\n"
+    return text
 
-    # bias, its other outputs loaded by diodes
-    text += "Xbias vdda 0 ib_sink ib_pre ib_aux ib_ota ib_ref vcm_bias vsc bias\nCvsc vsc 0 20f\n"
-    for net in ("ib_sink", "ib_pre", "ib_aux"):
-        text += f"X{net} {net} {net} 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
-    text += "Vcm vcm_s 0 1.6\nRcm vcm_s vcm 10k\n"
-    text += f"Vst vstart_s 0 {VSTART}\nRst vstart_s vstart {SOURCE_OHMS}\n"
-    text += f"Vcol colref_s 0 {pwl(colref)}\nRcol colref_s colref {SOURCE_OHMS}\n"
+
+def ramp_deck(header, netlist, vdd, vddl, temp, words, read_lengths, column, record, saved=("ramp", "vg")):
+    """From a supply ramp through the hold-off, then a row with a read for each length in
+    `read_lengths`.
+
+    `words` is a list of (count, word) from the start of the last read; `column` a list of
+    (time, level) for the column."""
+    steps, starts, end = reads_schedule(read_lengths)
+    stop = count_start(end) + 2 * COUNT
+    cells = ("bias", "phase_driver", "ramp_reference", "ota", "integrator", "ramp", "input_switches", "preamp",
+             "sc_lowpass", "aux_amp", "latch", "comparator")
+    stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    text = f"* trim ramp\n{includes(header, netlist, cells)}.include {stdcell}\n.options method=gear reltol=1e-3\n"
+    text += supplies(vdd, vddl)
+
+    # references from the chip, as in the column bench
+    text += f"Vref vref_s 0 {pwl([(0, 0), (RAMP_UP, VREF)])}\nRref vref_s vref 1k\nCvref vref 0 1p\n"
+    text += f"Vst vstart_s 0 {VSTART}\nRst vstart_s vstart 1k\nCst vstart 0 2p\n"
+    text += f"Vcol col_s 0 {pwl(column)}\nRcol col_s col {SOURCE_OHMS}\n"
+
+    # bias, the sink's output loaded by a diode
+    text += "Xbias vdda 0 ib_sink ib_pre ib_aux ib_ota ib_ref vcm vsc bias\n"
+    text += "Xib_sink ib_sink ib_sink 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
 
     # trim bits, switched in the reset phase of a segment's first count
     first = words[0][1]
     for bit in range(5):
-        changes = [(run + index * COUNT + 10e-9, word >> bit & 1) for index, word in words]
-        text += driven(f"t{bit}", f"trim{bit}", step_points(changes, 0, vddl, first >> bit & 1))
+        changes = [(count_start(starts[-1] + index) + 10e-9, word >> bit & 1) for index, word in words]
+        points = step_points(changes, 0, vddl, first >> bit & 1)
+        text += f"Vt{bit} trim{bit}_s 0 {pwl(points)}\nRt{bit} trim{bit}_s trim{bit} {SOURCE_OHMS}\n"
 
-    # reference clock and the load's compare phase
-    # The strobe is idle, refb on, until the first count, as while rst_n is low.
-    period = 8 * COUNT
-    strobe = FIRST_COUNT
-    text += f"Vsup sup_s 0 {pwl([(0, 0), (RAMP_UP, vdd)])}\n"
-    text += f"Vra refa_s 0 PULSE(0 {vdd} {strobe + 7.07e-9:.6g} {EDGE} {EDGE} 6.1n {period})\n"
-    text += f"Rra refa_s refa {SOURCE_OHMS}\n"
-    text += f"Brab refa_b_s 0 v=v(sup_s)-v(refa_s)\nRrab refa_b_s refa_b {SOURCE_OHMS}\n"
-    text += f"Vrb refb_p 0 PULSE(0 {vdd} {strobe + 13.58e-9:.6g} {EDGE} {EDGE} 153.09n {period})\n"
-    text += f"Vrbi refb_i 0 {pwl([(0, 0), (RAMP_UP, vdd), (strobe + 13.58e-9, vdd), (strobe + 13.58e-9 + EDGE, 0)])}\n"
-    text += f"Brb refb_s 0 v=max(v(refb_p),v(refb_i))\nRrb refb_s refb {SOURCE_OHMS}\n"
-    text += f"Brbb refb_b_s 0 v=v(sup_s)-max(v(refb_p),v(refb_i))\nRrbb refb_b_s refb_b {SOURCE_OHMS}\n"
-    text += f"Vc cmp_s 0 PULSE(0 {vdd} {run + 0.2e-9:.6g} {EDGE} {EDGE} 6.1n 20n)\nRc cmp_s cmp {SOURCE_OHMS}\n"
-    text += f"Vcb cmp_b_s 0 PULSE({vdd} 0 {run + 0.2e-9:.6g} {EDGE} {EDGE} 6.1n 20n)\nRcb cmp_b_s cmp_b {SOURCE_OHMS}\n"
-
-    # hold while the reference settles, then run
-    text += driven("sh", "ishort", [(0, 0)])
-    text += driven("shb", "ishort_b", [(0, vdd)])
-    text += driven("ho", "ihold", step_points([(run, 0)], 0, vdd, 1))
-    text += driven("hob", "ihold_b", step_points([(run, 1)], 0, vdd, 0))
-    text += driven("ru", "irun", step_points([(run + 0.4e-9, 1)], 0, vdd, 0))
-    text += driven("rub", "irun_b", step_points([(run + 0.4e-9, 0)], 0, vdd, 1))
-
+    # logic outputs and the kit buffers that drive the phase driver, as in the column
+    for index, (name, spans) in enumerate(logic_spans(steps, end).items()):
+        text += f"Vl{name} l_{name} 0 {pwl(pulse_points(spans, vddl))}\n"
+        text += f"Xb{index} in_{name} l_{name} vddlb 0 sg13g2_buf_2\n"
+    text += ("Xdrv vdda vddl 0 in_cmp in_rst in_off in_smp in_shr in_hrst in_short in_hold in_run in_ref\n"
+             "+ cmp cmp_b rst rst_b off off_b smp smp_b shr shr_b hrst hrst_b\n"
+             "+ ishort ishort_b ihold ihold_b irun irun_b refa refa_b refb refb_b phase_driver\n")
     text += ("Xdut vdda vddl 0 vref vstart vcm ib_ota ib_ref trim4 trim3 trim2 trim1 trim0 "
              "refa refa_b refb refb_b ishort ishort_b ihold ihold_b irun irun_b rampout ramp\n")
-    text += "Xload rampout colref cmp cmp_b vdda 0 ramp_load\n"
+    text += ("Xcmp vdda vddl 0 col rampout ib_pre ib_aux vsc cmp cmp_b rst rst_b off off_b\n"
+             "+ smp smp_b shr shr_b hrst hrst_b comp_out comparator\n")
+    text += "* wire est., as in the column\nCw_ramp rampout 0 20f\nCw_vcm vcm 0 10f\nCw_vsc vsc 0 10f\nCw_out comp_out 0 5f\n"
+    vectors = {"ramp": "v(rampout)", "vg": "v(xdut.vg)", "col": "v(col)"}
     text += f""".control
 option temp={temp}
-save v(rampout)
-tran 1n {stop:.6g}
-wrdata {record} v(rampout)
+save {' '.join(vectors[name] for name in saved)}
+tran 0.25n {stop:.6g} 0 5n uic
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(f'let {name} = {vectors[name]}' for name in saved)}
+wrdata {record} {' '.join(saved)}
 .endc
 .end
 """
-    return text
+    return text, starts
 
 
-def word_drops(directory, name, header, netlist, schedule):
-    """Drop per count of each segment of a ramp run at 27 C and 3.3 V."""
-    # A run-in segment at the nominal word lets the start of the ramp settle.
-    words = [(0, NOMINAL_WORD)] + [(LEAD_IN + index * SEGMENT, word) for index, word in enumerate(schedule)]
-    counts = LEAD_IN + SEGMENT * len(schedule)
-    record = directory / f"{name}.txt"
-    run_deck(directory, name, ramp_deck(header, netlist, 3.3, 1.2, 27, words, counts,
-                                        [(0, (HIGH + LOW) / 2)], record))
-    time, (ramp,) = read_wrdata(record)
+def word_schedule():
+    """(count, word) from the start of the signal read: a run-in at the nominal word, then WORDS."""
+    return [(0, NOMINAL_WORD)] + [(LEAD_IN + index * SEGMENT, word) for index, word in enumerate(WORDS)]
+
+
+def row_column(level):
+    """Column at HIGH for the reset read, falling to `level` in the second short as a pixel's does."""
+    fall = count_start(HOLD_OFF + SHORT + HOLD + RESET_READ) + 2 * PHASE
+    return [(0, HIGH), (fall, HIGH), (fall + 10e-9, level)]
+
+
+def word_drops(directory, header, netlist):
+    """Drop per count across C_int of each word segment of a signal read at 27 C and 3.3 V."""
+    words = word_schedule()
+    record = directory / "words.txt"
+    length = LEAD_IN + SEGMENT * len(WORDS)
+    text, starts = ramp_deck(header, netlist, 3.3, 1.2, 27, words, [RESET_READ, length],
+                             row_column(WORD_COLUMN), record)
+    run_deck(directory, "words", text, RUN_LIMIT)
+    time, (ramp, virtual_ground) = read_record(record, ("ramp", "vg"))
+    across = ramp - virtual_ground
     drops = []
-    # The window spans two reference periods and ends before the next word is set.
+    # Each window spans one reference period and ends before the next word is set.
     for index, word in words[1:]:
-        samples = sample_counts(time, ramp, PRESETTLE + (index + SKIP) * COUNT, SEGMENT - SKIP)
+        samples = sample_counts(time, across, count_start(starts[-1] + index + SKIP), WINDOW + 1)
         drops.append((word, drop_per_count(samples)))
     return drops
+
+
+def corner_key(header, netlist):
+    """Hash of what the word run depends on: the corner's models, the netlist, our circuits and code.
+
+    The header's temperature and supply lines are left out, since the word run sets its own."""
+    digest = hashlib.sha256()
+    for line in Path(header).read_text().splitlines():
+        if not line.lower().startswith((".temp", ".param")):
+            digest.update(line.encode() + b"\n")
+    sources = [Path(netlist), ROOT / "benches" / "phase_driver_loads.spice"]
+    sources += sorted((ROOT / "circuits").glob("*.spice")) + sorted((ROOT / "gencolumn").glob("*.py"))
+    for path in sources:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def read_drops(path):
+    drops = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise RampError(f"{path}:{number}: expected a word and a drop")
+        try:
+            drops.append((int(fields[0]), float(fields[1])))
+        except ValueError as error:
+            raise RampError(f"{path}:{number}: {error}") from None
+    if [word for word, _ in drops] != [word for _, word in word_schedule()[1:]]:
+        raise RampError(f"{path}: words differ from the schedule")
+    return drops
+
+
+def corner_drops(directory, header, netlist):
+    """Word drops of the process corner, measured by the first of its points and read by the rest.
+
+    The specification trims once at 27 C and 3.3 V for each process corner, and the points
+    differ only in supply and temperature. Points may run at once, so they queue on a lock."""
+    folder = directory.parent / f"trim_words_{corner_key(header, netlist)}"
+    folder.mkdir(exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = folder / "drops.txt"
+        if result.is_file():
+            return read_drops(result), folder
+        drops = word_drops(folder, header, netlist)
+        result.write_text("".join(f"{word} {drop:.9e}\n" for word, drop in drops))
+        return drops, folder
+
+
+def point_gain(directory, header, netlist, vdd, vddl, temp, word):
+    """Gain error of a reset read at HIGH and a signal read at LOW, each crossed at its column."""
+    record = directory / "point.txt"
+    text, starts = ramp_deck(header, netlist, vdd, vddl, temp, [(0, word)], [RESET_READ, SIGNAL_READ],
+                             row_column(LOW), record, saved=("ramp", "col"))
+    run_deck(directory, "point", text, RUN_LIMIT)
+    time, (ramp, col) = read_record(record, ("ramp", "col"))
+    # The latch decides at the end of compare, so the ramp is read there.
+    decision = PHASE
+    reset = [sample_counts(time, trace, count_start(starts[0]), RESET_READ, decision) for trace in (ramp, col)]
+    signal = [sample_counts(time, trace, count_start(starts[1]), SIGNAL_READ, decision) for trace in (ramp, col)]
+    return cds_gain_error_pct(*reset, *signal)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -159,36 +312,26 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
 
-    # per-word slopes at 27 C and 3.3 V
-    first = word_drops(directory, "words_first", header, netlist, FIRST_WORDS)
-    nominal = [drop for word, drop in first if word == NOMINAL_WORD]
+    # per-word drops at 27 C and 3.3 V
+    measured, folder = corner_drops(directory, header, netlist)
+    nominal = [drop for word, drop in measured if word == NOMINAL_WORD]
     drift = abs(nominal[-1] - nominal[0]) / nominal[0]
     drops = {}
-    for word, drop in first:
+    for word, drop in measured:
         drops.setdefault(word, []).append(drop)
     drops = {word: float(np.mean(values)) for word, values in drops.items()}
-    guess = predict_word(drops)
-    near = [word for word in (guess - 1, guess, guess + 1) if 0 <= word <= 31]
-    for word, drop in word_drops(directory, "words_near", header, netlist, near):
-        drops[word] = drop
-    word = nearest_word({word: drops[word] for word in near + [NOMINAL_WORD]})
-    untrimmed = 100.0 * (drops[NOMINAL_WORD] / TARGET_DROP - 1.0)
+    word = predict_word(drops)
+    untrimmed = 100.0 * (TARGET_DROP / drops[NOMINAL_WORD] - 1.0)
+
+    words_cpu = cpu_seconds()
 
     # the chosen word at the point's own supply and temperature
-    counts = int((VSTART - LOW) / TARGET_DROP * 1.08) + 20
-    # The load's column level stays between the two crossing levels. A column
-    # that moves during the ramp changes its slope (see doc/notes/ramp-ota-kick.md).
-    colref = [(0, (HIGH + LOW) / 2)]
-    record = directory / "point.txt"
-    run_deck(directory, "point", ramp_deck(header, netlist, vdd, vddl, temp, [(0, word)], counts,
-                                           colref, record))
-    time, (ramp,) = read_wrdata(record)
-    samples = sample_counts(time, ramp, PRESETTLE + START_SKIP * COUNT, counts - START_SKIP)
-    error = gain_error_pct(samples, HIGH, LOW)
+    error = point_gain(directory, header, netlist, vdd, vddl, temp, word)
 
-    for measured in sorted(drops):
-        print(f"word {measured:2d}: {units(measured)} units, {drops[measured] * 1e3:.5f} mV per count")
-    print(f"word 15 drift over the first run {100 * drift:.3f} %")
+    for each in sorted(drops):
+        print(f"word {each:2d}: {units(each)} units, {drops[each] * 1e3:.5f} mV per count across C_int")
+    print(f"word 15 drift over the word read {100 * drift:.3f} %, words from {folder.name}")
+    print(f"trim CPU {words_cpu / 60:.1f} min for the words, {(cpu_seconds() - words_cpu) / 60:.1f} min for the point")
     print(f"gain_error_pct = {abs(error):.4f}")
     print(f"gain_error_signed_pct = {error:.4f}")
     print(f"word = {word}")

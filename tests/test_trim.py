@@ -1,3 +1,5 @@
+import fcntl
+
 import pytest
 
 from gencolumn import trim
@@ -32,18 +34,156 @@ def test_word_schedule_drives_each_bit():
 
 
 def test_ramp_deck_sets_word_and_point(tmp_path):
-    text = trim.ramp_deck("head.spice", "net.spice", 3.0, 1.08, 85, [(0, 5), (24, 9)], 48,
-                          [(0, 1.45)], tmp_path / "r.txt")
+    text, starts = trim.ramp_deck("head.spice", "net.spice", 3.0, 1.08, 85, [(0, 5), (24, 9)], [64, 48],
+                                  [(0, 1.45)], tmp_path / "r.txt")
     assert ".include head.spice" in text and ".include net.spice" in text
+    assert "phase_driver.spice" in text and "comparator.spice" in text
     assert "option temp=85" in text
-    assert "Vdd vdda 0 PWL(0 0 1e-07 3)" in text
+    assert "Vvdda vdda 0 PWL(0 0 1e-07 3)" in text
+    # a cold start: no node is set, and every supply rises from zero
     assert ".ic" not in text
-    # bit 0 is high in both words, bit 1 falls and bit 3 rises at the second segment
+    assert "Vvddl vddl 0 PWL(0 0 1e-07 1.08)" in text and "Vref vref_s 0 PWL(0 0 1e-07 1.2)" in text
+    assert starts == [trim.HOLD_OFF + trim.SHORT + trim.HOLD, trim.HOLD_OFF + 2 * (trim.SHORT + trim.HOLD) + 64]
+    # bit 0 is high in both words, bit 1 falls and bit 3 rises at the second segment of the last read
     assert "Vt0 trim0_s 0 PWL(0 1.08)" in text
-    assert "Vt3 trim3_s 0 PWL(0 0 " in text and "1.08)" in text.split("Vt3")[1].split("\n")[0]
+    row = text.split("Vt3")[1].split("\n")[0]
+    assert row.startswith(" trim3_s 0 PWL(0 0 ") and row.endswith("1.08)")
+    change = float(row.split("PWL(")[1].split()[2])
+    assert change == pytest.approx(trim.count_start(starts[1] + 24) + 10e-9)
+    # the strobes come from the phase driver, not from sources
+    assert "Xdrv vdda vddl 0 in_cmp" in text and "\nVra" not in text
+
+
+def test_reads_follow_the_product_row():
+    steps, starts, end = trim.reads_schedule([64, 672])
+    assert steps == [(0, "run"), (256, "short"), (264, "hold"), (272, "run"),
+                     (336, "short"), (344, "hold"), (352, "run")]
+    assert starts == [272, 352] and end == 1024
+
+
+def spans_of(read_lengths):
+    steps, _, end = trim.reads_schedule(read_lengths)
+    return trim.logic_spans(steps, end), end
+
+
+def test_logic_phases_tile_each_count():
+    spans, end = spans_of([4, 4])
+    # the ring rests in offset until count 0, then compare, reset and offset
+    assert spans["off"][0] == (0, trim.count_start(0))
+    for count in (0, 1, 100):
+        start = trim.count_start(count)
+        assert spans["cmp"][count] == pytest.approx((start, start + trim.PHASE))
+        assert spans["rst"][count] == pytest.approx((start + trim.PHASE, start + 2 * trim.PHASE))
+        assert spans["off"][count + 1] == pytest.approx((start + 2 * trim.PHASE, start + trim.COUNT))
+    assert spans["hrst"] == [(0, trim.RST_N)]
+
+
+def test_strobes_fall_in_the_column_logic_counts():
+    spans, _ = spans_of([4, 4])
+    # reference in the reset phase of counts 6, 14, ...; sample in the offset phase of count 14 of 16;
+    # share in the compare phase of the count after
+    assert spans["ref"][0] == pytest.approx((trim.count_start(6) + trim.PHASE, trim.count_start(6) + 2 * trim.PHASE))
+    assert spans["ref"][1][0] - spans["ref"][0][0] == pytest.approx(8 * trim.COUNT)
+    assert spans["smp"][0] == pytest.approx((trim.count_start(14) + 2 * trim.PHASE, trim.count_start(15)))
+    assert spans["shr"][0] == pytest.approx((trim.count_start(15), trim.count_start(15) + trim.PHASE))
+    assert spans["smp"][1][0] - spans["smp"][0][0] == pytest.approx(16 * trim.COUNT)
+
+
+def test_integrator_lines_follow_the_row():
+    spans, _ = spans_of([64, 672])
+    cs = trim.count_start
+    assert spans["run"] == [(0, cs(256)), (cs(272), cs(336)), (cs(352), None)]
+    assert spans["short"] == [(cs(256), cs(264)), (cs(336), cs(344))]
+    assert spans["hold"] == [(cs(264), cs(272)), (cs(344), cs(352))]
+
+
+def test_logic_pwl_rises_and_falls_in_order():
+    points = trim.pulse_points([(0, 1e-6), (2e-6, 3e-6), (4e-6, None)], 1.2)
+    assert points[0] == (0, 1.2)
+    assert points[1:3] == [(1e-6, 1.2), (1e-6 + trim.LOGIC_EDGE, 0)]
+    assert points[-2:] == [(4e-6, 0), (4e-6 + trim.LOGIC_EDGE, 1.2)]
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    assert trim.pulse_points([(1e-6, 2e-6)], 1.2)[0] == (0, 0)
 
 
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(KeyError):
         trim.main()
+
+
+def test_counts_from_another_origin():
+    assert trim.count_start(0) == trim.FIRST_COUNT
+    assert trim.count_start(3, 100e-9) == pytest.approx(160e-9)
+    spans = trim.logic_spans([(0, "run")], 4, origin=100e-9, rst_n=80e-9)
+    assert spans["hrst"] == [(0, 80e-9)] and spans["off"][0] == (0, 100e-9)
+    assert spans["cmp"][1] == pytest.approx((120e-9, 120e-9 + trim.PHASE))
+
+
+def corner_files(folder, temp, vdd, process="mos_tt"):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f".lib models.lib {process}\n.option seed=1\n.temp {temp}\n.param vdd={vdd}\n.param vddl=1.2\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("* cells\n")
+    return header, netlist
+
+
+def test_corner_key_follows_models_not_the_point(tmp_path):
+    cold = corner_files(tmp_path / "a", -20, 3.0)
+    hot = corner_files(tmp_path / "b", 85, 3.6)
+    fast = corner_files(tmp_path / "c", -20, 3.0, "mos_ff")
+    assert trim.corner_key(*cold) == trim.corner_key(*hot)
+    assert trim.corner_key(*cold) != trim.corner_key(*fast)
+    cold[1].write_text("* other cells\n")
+    assert trim.corner_key(*cold) != trim.corner_key(*hot)
+
+
+def measured(folder, header, netlist):
+    calls.append(folder)
+    return [(word, 1e-3 + word * 1e-5) for _, word in trim.word_schedule()[1:]]
+
+
+calls = []
+
+
+def test_corner_words_run_once(tmp_path, monkeypatch):
+    calls.clear()
+    monkeypatch.setattr(trim, "word_drops", measured)
+    first = corner_files(tmp_path / "spec" / "p1", -20, 3.0)
+    second = corner_files(tmp_path / "spec" / "p2", 85, 3.6)
+    drops, folder = trim.corner_drops(first[0].parent, *first)
+    again, same = trim.corner_drops(second[0].parent, *second)
+    assert len(calls) == 1 and same == folder and folder.parent == tmp_path / "spec"
+    assert [word for word, _ in again] == [15, 0, 31, 15]
+    assert [drop for _, drop in again] == pytest.approx([drop for _, drop in drops], rel=1e-8)
+    other = corner_files(tmp_path / "spec" / "p3", -20, 3.0, "mos_ff")
+    trim.corner_drops(other[0].parent, *other)
+    assert len(calls) == 2
+
+
+def test_corner_words_wait_for_the_first_point(tmp_path, monkeypatch):
+    calls.clear()
+    monkeypatch.setattr(trim, "word_drops", measured)
+    header, netlist = corner_files(tmp_path / "spec" / "p1", -20, 3.0)
+    folder = tmp_path / "spec" / f"trim_words_{trim.corner_key(header, netlist)}"
+    folder.mkdir()
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        (folder / "drops.txt").write_text("".join(f"{word} 1.0e-3\n" for word in (15, 0, 31, 15)))
+    drops, _ = trim.corner_drops(header.parent, header, netlist)
+    assert calls == [] and drops == [(15, 1e-3), (0, 1e-3), (31, 1e-3), (15, 1e-3)]
+
+
+def test_garbled_or_foreign_word_figures_fail(tmp_path):
+    path = tmp_path / "drops.txt"
+    path.write_text("15 1.0e-3\n0 x\n31 1.1e-3\n15 1.0e-3\n")
+    with pytest.raises(RampError):
+        trim.read_drops(path)
+    path.write_text("15 1.0e-3\n31 1.1e-3\n0 0.9e-3\n15 1.0e-3\n")
+    with pytest.raises(RampError):
+        trim.read_drops(path)
+    path.write_text("15 1.0e-3\n0\n")
+    with pytest.raises(RampError):
+        trim.read_drops(path)
