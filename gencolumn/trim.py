@@ -241,10 +241,11 @@ def word_drops(directory, header, netlist):
 def corner_key(header, netlist):
     """Hash of what the word run depends on: the corner's models, the netlist, our circuits and code.
 
-    The header's temperature and supply lines are left out, since the word run sets its own."""
+    The header's title, temperature and supply lines name the point and are left out, since
+    the word run sets its own."""
     digest = hashlib.sha256()
     for line in Path(header).read_text().splitlines():
-        if not line.lower().startswith((".temp", ".param")):
+        if not line.lower().startswith(("*", ".temp", ".param")):
             digest.update(line.encode() + b"\n")
     sources = [Path(netlist), ROOT / "benches" / "phase_driver_loads.spice"]
     sources += sorted((ROOT / "circuits").glob("*.spice")) + sorted((ROOT / "gencolumn").glob("*.py"))

@@ -124,7 +124,8 @@ def test_counts_from_another_origin():
 def corner_files(folder, temp, vdd, process="mos_tt"):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(f".lib models.lib {process}\n.option seed=1\n.temp {temp}\n.param vdd={vdd}\n.param vddl=1.2\n")
+    header.write_text(f"* corner temp={temp} vdd={vdd}\n.lib models.lib {process}\n.option seed=1\n.temp {temp}\n"
+                      f".param vdd={vdd}\n.param vddl=1.2\n")
     netlist = folder / "cells.spice"
     netlist.write_text("* cells\n")
     return header, netlist
