@@ -19,4 +19,11 @@ The trim is made once for each process corner, at 27 C and 3.3 V, so the points 
 
 At ff_3v6_m20 the cold start failed with "timestep too small" on vref 30 ns into the supply ramp when the first step was 1 ns. With a 0.25 ns first step, as the column bench uses, it starts. The maximum step stays 5 ns.
 
-The bench is far over its CPU budget. A point run is 1024 counts of driver, ramp and comparator, about 25 CPU-min, against 2.5 CPU-min a point in the plan. Of a count's CPU, about 70 % goes to the phase driver and 30 % to the comparator. The ramp alone takes less than a tenth.
+The bench is far over its CPU budget. A point run is 1024 counts of driver, ramp and comparator, 35 CPU-min at ff_3v6_m20, against 2.5 CPU-min a point in the plan, and a corner's word run adds 11 CPU-min. Of a count's CPU, about 70 % goes to the phase driver and 30 % to the comparator. The ramp alone takes less than a tenth.
+
+| point | word | words at 27 C, 3.3 V (word 15) | gain error |
+| --- | --- | --- | --- |
+| tt_3v3_27, 3.6 V, -20 C | 15 | 0.9720, 0.9719 mV | none: "timestep too small" at 6.265 us |
+| ff_3v6_m20, 3.6 V, -20 C | 15 | 0.9761, 0.9772 mV | +0.47 % |
+
+The tt point stops in the reset phase of count 292, seven counts after the reset read's crossing, with ngspice blaming vref. It stops at the same time with the Gear order held to 2, so it is not the integration order. We have not found the cause yet.
