@@ -26,4 +26,4 @@ The bench is far over its CPU budget. A point run is 1024 counts of driver, ramp
 | tt_3v3_27, 3.6 V, -20 C | 15 | 0.9720, 0.9719 mV | none: "timestep too small" at 6.265 us |
 | ff_3v6_m20, 3.6 V, -20 C | 15 | 0.9761, 0.9772 mV | +0.47 % |
 
-The tt point stops in the reset phase of count 292, seven counts after the reset read's crossing, with ngspice blaming vref. It stops at the same time with the Gear order held to 2, so it is not the integration order. We have not found the cause yet.
+The tt point stops in the reset phase of count 292, seven counts after the reset read's crossing, with ngspice blaming vref. It stops at the same time with the Gear order held to 2, so it is not the integration order. We saved every node up to the stop. vref is quiet there. What moves is the comparator's latch: its nodes la, lb, da and db are mid-swing, 1.44 to 1.66 V, and comp_out moved 0.35 V in the last 140 ps, so the step collapses inside a latch decision. Why this decision, with the ramp 5.6 mV below the column, is not yet found.
