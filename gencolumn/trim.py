@@ -21,10 +21,7 @@ SKIP = 6
 WINDOW = 8
 PHASE = COUNT / 3
 EDGE = 0.3e-9
-LOGIC_EDGE = 0.1e-9
 SOURCE_OHMS = 500
-# A point run takes about 25 CPU-min at tt, longer than run_deck's default allows.
-RUN_LIMIT = 3 * 3600
 
 # The supplies ramp from 0 and rst_n rises at 400 ns; the logic's synchroniser starts
 # count 0 at 416.67 ns, holds off 256 counts and starts the row in count 256, as in the
@@ -47,6 +44,24 @@ GAP_TO_RESET = 0.012
 VSTART = HIGH + GAP_TO_RESET
 WORD_COLUMN = 1.40
 LOGIC_LINES = ("cmp", "rst", "off", "smp", "shr", "hrst", "short", "hold", "run", "ref")
+
+# The ramp's switch lines: the logic line each follows, whether inverted, and the phase
+# driver's delay from that line's rise and from its fall to the switch line's half swing.
+# Read from a run of benches/phase_driver.sp at tt, 3.3 V, 1.2 V and 27 C, its kit buffers
+# driven through 100 ohm with 0.15 ns edges. Over 3.0 to 3.6 V they move by 0.3 ns at most.
+# Each complement lags its true line by about 0.2 ns, and that skew moves the drop per count.
+SWITCH_LINES = {
+    "refa": ("ref", False, 1.68e-9, 0.81e-9),
+    "refa_b": ("ref", True, 1.87e-9, 1.04e-9),
+    "refb": ("ref", True, 0.62e-9, 2.08e-9),
+    "refb_b": ("ref", False, 0.45e-9, 1.86e-9),
+    "ishort": ("short", False, 1.51e-9, 0.68e-9),
+    "ishort_b": ("short", True, 1.72e-9, 0.89e-9),
+    "ihold": ("hold", False, 1.56e-9, 0.68e-9),
+    "ihold_b": ("hold", True, 1.77e-9, 0.89e-9),
+    "irun": ("run", False, 1.54e-9, 0.66e-9),
+    "irun_b": ("run", True, 1.73e-9, 0.85e-9),
+}
 
 
 def units(word):
@@ -87,14 +102,23 @@ def step_points(changes, low, high, start_level):
     return points
 
 
-def pulse_points(spans, high):
-    """PWL of a logic line that is high in each (start, end) span, with the logic's edges."""
-    points = [(0, high if spans and spans[0][0] <= 0 else 0)]
+def switch_points(spans, line, high):
+    """PWL of a ramp switch line from its logic line's high spans, at the driver's delays.
+
+    A line that is high from the start rises with the supply."""
+    _, inverted, after_rise, after_fall = SWITCH_LINES[line]
+    edges = []
     for start, end in spans:
         if start > 0:
-            points += [(start, 0), (start + LOGIC_EDGE, high)]
+            edges.append((start + after_rise, not inverted))
         if end is not None:
-            points += [(end, high), (end + LOGIC_EDGE, 0)]
+            edges.append((end + after_fall, inverted))
+    level = inverted != bool(spans and spans[0][0] <= 0)
+    points = [(0, 0), (RAMP_UP, high)] if level else [(0, 0)]
+    for time, state in sorted(edges):
+        if state != level:
+            points += [(time - EDGE / 2, high if level else 0), (time + EDGE / 2, high if state else 0)]
+            level = state
     return points
 
 
@@ -147,7 +171,7 @@ def includes(header, netlist, cells):
 
 def supplies(vdd, vddl):
     text = ""
-    for net, level in (("vdda", vdd), ("vddl", vddl), ("vddlb", vddl)):
+    for net, level in (("vdda", vdd), ("vddl", vddl)):
         text += f"V{net} {net} 0 {pwl([(0, 0), (RAMP_UP, level)])}\n"
     return text
 
@@ -160,10 +184,8 @@ def ramp_deck(header, netlist, vdd, vddl, temp, words, read_lengths, column, rec
     (time, level) for the column."""
     steps, starts, end = reads_schedule(read_lengths)
     stop = count_start(end) + 2 * COUNT
-    cells = ("bias", "phase_driver", "ramp_reference", "ota", "integrator", "ramp", "input_switches", "preamp",
-             "sc_lowpass", "aux_amp", "latch", "comparator")
-    stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    text = f"* trim ramp\n{includes(header, netlist, cells)}.include {stdcell}\n.options method=gear reltol=1e-3\n"
+    cells = ("bias", "ramp_reference", "ota", "integrator", "ramp")
+    text = f"* trim ramp\n{includes(header, netlist, cells)}.options method=gear reltol=1e-3\n"
     text += supplies(vdd, vddl)
 
     # references from the chip, as in the column bench
@@ -182,18 +204,13 @@ def ramp_deck(header, netlist, vdd, vddl, temp, words, read_lengths, column, rec
         points = step_points(changes, 0, vddl, first >> bit & 1)
         text += f"Vt{bit} trim{bit}_s 0 {pwl(points)}\nRt{bit} trim{bit}_s trim{bit} {SOURCE_OHMS}\n"
 
-    # logic outputs and the kit buffers that drive the phase driver, as in the column
-    for index, (name, spans) in enumerate(logic_spans(steps, end).items()):
-        text += f"Vl{name} l_{name} 0 {pwl(pulse_points(spans, vddl))}\n"
-        text += f"Xb{index} in_{name} l_{name} vddlb 0 sg13g2_buf_2\n"
-    text += ("Xdrv vdda vddl 0 in_cmp in_rst in_off in_smp in_shr in_hrst in_short in_hold in_run in_ref\n"
-             "+ cmp cmp_b rst rst_b off off_b smp smp_b shr shr_b hrst hrst_b\n"
-             "+ ishort ishort_b ihold ihold_b irun irun_b refa refa_b refb refb_b phase_driver\n")
+    # switch lines as the phase driver makes them, with ideal edges
+    spans = logic_spans(steps, end)
+    for line, (logic, _, _, _) in SWITCH_LINES.items():
+        text += f"V{line} {line} 0 {pwl(switch_points(spans[logic], line, vdd))}\n"
     text += ("Xdut vdda vddl 0 vref vstart vcm ib_ota ib_ref trim4 trim3 trim2 trim1 trim0 "
              "refa refa_b refb refb_b ishort ishort_b ihold ihold_b irun irun_b rampout ramp\n")
-    text += ("Xcmp vdda vddl 0 col rampout ib_pre ib_aux vsc cmp cmp_b rst rst_b off off_b\n"
-             "+ smp smp_b shr shr_b hrst hrst_b comp_out comparator\n")
-    text += "* wire est., as in the column\nCw_ramp rampout 0 20f\nCw_vcm vcm 0 10f\nCw_vsc vsc 0 10f\nCw_out comp_out 0 5f\n"
+    text += "* wire est., as in the column\nCw_ramp rampout 0 20f\nCw_vcm vcm 0 10f\nCw_vsc vsc 0 10f\n"
     vectors = {"ramp": "v(rampout)", "vg": "v(xdut.vg)", "col": "v(col)"}
     text += f""".control
 option temp={temp}
@@ -227,7 +244,7 @@ def word_drops(directory, header, netlist):
     length = LEAD_IN + SEGMENT * len(WORDS)
     text, starts = ramp_deck(header, netlist, 3.3, 1.2, 27, words, [RESET_READ, length],
                              row_column(WORD_COLUMN), record)
-    run_deck(directory, "words", text, RUN_LIMIT)
+    run_deck(directory, "words", text)
     time, (ramp, virtual_ground) = read_record(record, ("ramp", "vg"))
     across = ramp - virtual_ground
     drops = []
@@ -247,7 +264,7 @@ def corner_key(header, netlist):
     for line in Path(header).read_text().splitlines():
         if not line.lower().startswith(("*", ".temp", ".param")):
             digest.update(line.encode() + b"\n")
-    sources = [Path(netlist), ROOT / "benches" / "phase_driver_loads.spice"]
+    sources = [Path(netlist)]
     sources += sorted((ROOT / "circuits").glob("*.spice")) + sorted((ROOT / "gencolumn").glob("*.py"))
     for path in sources:
         digest.update(path.name.encode() + b"\0" + path.read_bytes())
@@ -291,7 +308,7 @@ def point_gain(directory, header, netlist, vdd, vddl, temp, word):
     record = directory / "point.txt"
     text, starts = ramp_deck(header, netlist, vdd, vddl, temp, [(0, word)], [RESET_READ, SIGNAL_READ],
                              row_column(LOW), record, saved=("ramp", "col"))
-    run_deck(directory, "point", text, RUN_LIMIT)
+    run_deck(directory, "point", text)
     time, (ramp, col) = read_record(record, ("ramp", "col"))
     # The latch decides at the end of compare, so the ramp is read there.
     decision = PHASE
