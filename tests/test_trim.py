@@ -37,7 +37,8 @@ def test_ramp_deck_sets_word_and_point(tmp_path):
     text, starts = trim.ramp_deck("head.spice", "net.spice", 3.0, 1.08, 85, [(0, 5), (24, 9)], [64, 48],
                                   [(0, 1.45)], tmp_path / "r.txt")
     assert ".include head.spice" in text and ".include net.spice" in text
-    assert "phase_driver.spice" in text and "comparator.spice" in text
+    assert "ramp.spice" in text and "ota.spice" in text
+    assert "phase_driver.spice" not in text and "comparator.spice" not in text and "stdcell" not in text
     assert "option temp=85" in text
     assert "Vvdda vdda 0 PWL(0 0 1e-07 3)" in text
     # a cold start: no node is set, and every supply rises from zero
@@ -50,8 +51,12 @@ def test_ramp_deck_sets_word_and_point(tmp_path):
     assert row.startswith(" trim3_s 0 PWL(0 0 ") and row.endswith("1.08)")
     change = float(row.split("PWL(")[1].split()[2])
     assert change == pytest.approx(trim.count_start(starts[1] + 24) + 10e-9)
-    # the strobes come from the phase driver, not from sources
-    assert "Xdrv vdda vddl 0 in_cmp" in text and "\nVra" not in text
+    # the switch lines come from sources at vdda, with no driver or comparator
+    assert "Xdrv" not in text and "Xcmp" not in text and "Xb0" not in text
+    for line in ("refa", "refa_b", "refb", "refb_b", "ishort", "ishort_b", "ihold", "ihold_b", "irun", "irun_b"):
+        assert f"\nV{line} {line} 0 PWL(0 0 " in text
+    assert "Virun irun 0 PWL(0 0 1e-07 3 " in text and "Virun_b irun_b 0 PWL(0 0 " in text
+    assert "Cw_ramp rampout 0 20f" in text
 
 
 def test_reads_follow_the_product_row():
@@ -97,14 +102,44 @@ def test_integrator_lines_follow_the_row():
     assert spans["hold"] == [(cs(264), cs(272)), (cs(344), cs(352))]
 
 
-def test_logic_pwl_rises_and_falls_in_order():
-    points = trim.pulse_points([(0, 1e-6), (2e-6, 3e-6), (4e-6, None)], 1.2)
-    assert points[0] == (0, 1.2)
-    assert points[1:3] == [(1e-6, 1.2), (1e-6 + trim.LOGIC_EDGE, 0)]
-    assert points[-2:] == [(4e-6, 0), (4e-6 + trim.LOGIC_EDGE, 1.2)]
-    times = [time for time, _ in points]
-    assert times == sorted(times)
-    assert trim.pulse_points([(1e-6, 2e-6)], 1.2)[0] == (0, 0)
+def edges(points):
+    """Half-swing times of a PWL's edges, and the level after each."""
+    pairs = [((t0 + t1) / 2, v1) for (t0, _), (t1, v1) in zip(points, points[1:])
+             if t1 - t0 == pytest.approx(trim.EDGE)]
+    return [time for time, _ in pairs], [level for _, level in pairs]
+
+
+def test_switch_line_follows_its_logic_line_at_the_driver_delay():
+    spans = [(0, 1e-6), (2e-6, 3e-6), (4e-6, None)]
+    run = trim.switch_points(spans, "irun", 3.3)
+    assert run[:2] == [(0, 0), (trim.RAMP_UP, 3.3)]
+    times, levels = edges(run)
+    assert times == pytest.approx([1e-6 + 0.66e-9, 2e-6 + 1.54e-9, 3e-6 + 0.66e-9, 4e-6 + 1.54e-9], abs=1e-13)
+    assert levels == [0, 3.3, 0, 3.3]
+    inverse = trim.switch_points(spans, "irun_b", 3.6)
+    assert inverse[0] == (0, 0) and inverse[1][1] == 0
+    times, levels = edges(inverse)
+    assert times == pytest.approx([1e-6 + 0.85e-9, 2e-6 + 1.73e-9, 3e-6 + 0.85e-9, 4e-6 + 1.73e-9], abs=1e-13)
+    assert levels == [3.6, 0, 3.6, 0]
+    assert [time for time, _ in run] == sorted(time for time, _ in run)
+    assert trim.switch_points([(1e-6, 2e-6)], "ishort", 3.3)[:2] == [(0, 0), (1e-6 + 1.51e-9 - trim.EDGE / 2, 0)]
+
+
+def test_reference_lines_break_before_make():
+    spans = [(1e-6, 1e-6 + trim.PHASE)]
+    (a_on, a_off), _ = edges(trim.switch_points(spans, "refa", 3.3))
+    (b_off, b_on), levels = edges(trim.switch_points(spans, "refb", 3.3))
+    assert levels == [0, 3.3]
+    assert b_off < a_on - 1e-9 and a_off < b_on - 1e-9
+    assert a_off - a_on == pytest.approx(trim.PHASE - 1.68e-9 + 0.81e-9)
+    # each complement lags its true line
+    (ab_off, ab_on), _ = edges(trim.switch_points(spans, "refa_b", 3.3))
+    assert ab_off - a_on == pytest.approx(0.19e-9, abs=1e-13) and ab_on - a_off == pytest.approx(0.23e-9, abs=1e-13)
+
+
+def test_unknown_switch_line_fails():
+    with pytest.raises(KeyError):
+        trim.switch_points([(1e-6, 2e-6)], "refc", 3.3)
 
 
 def test_missing_environment_fails(monkeypatch):
