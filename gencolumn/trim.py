@@ -198,10 +198,14 @@ def ramp_deck(header, netlist, vdd, vddl, temp, words, read_lengths, column, rec
     text += "Xib_sink ib_sink ib_sink 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
 
     # trim bits, switched in the reset phase of a segment's first count
+    # A bit that is set from the start rises with vddl. Held at 1.2 V from time 0, word 15
+    # stopped the cold start at ff_3v6_m20, -20 C and 3.6 V.
     first = words[0][1]
     for bit in range(5):
         changes = [(count_start(starts[-1] + index) + 10e-9, word >> bit & 1) for index, word in words]
         points = step_points(changes, 0, vddl, first >> bit & 1)
+        if first >> bit & 1:
+            points[:1] = [(0, 0), (RAMP_UP, vddl)]
         text += f"Vt{bit} trim{bit}_s 0 {pwl(points)}\nRt{bit} trim{bit}_s trim{bit} {SOURCE_OHMS}\n"
 
     # switch lines as the phase driver makes them, with ideal edges

@@ -46,7 +46,7 @@ def test_ramp_deck_sets_word_and_point(tmp_path):
     assert "Vvddl vddl 0 PWL(0 0 1e-07 1.08)" in text and "Vref vref_s 0 PWL(0 0 1e-07 1.2)" in text
     assert starts == [trim.HOLD_OFF + trim.SHORT + trim.HOLD, trim.HOLD_OFF + 2 * (trim.SHORT + trim.HOLD) + 64]
     # bit 0 is high in both words, bit 1 falls and bit 3 rises at the second segment of the last read
-    assert "Vt0 trim0_s 0 PWL(0 1.08)" in text
+    assert "Vt0 trim0_s 0 PWL(0 0 1e-07 1.08)" in text and "Vt4 trim4_s 0 PWL(0 0)" in text
     row = text.split("Vt3")[1].split("\n")[0]
     assert row.startswith(" trim3_s 0 PWL(0 0 ") and row.endswith("1.08)")
     change = float(row.split("PWL(")[1].split()[2])
