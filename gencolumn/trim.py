@@ -49,7 +49,8 @@ LOGIC_LINES = ("cmp", "rst", "off", "smp", "shr", "hrst", "short", "hold", "run"
 # driver's delay from that line's rise and from its fall to the switch line's half swing.
 # Read from a run of benches/phase_driver.sp at tt, 3.3 V, 1.2 V and 27 C, its kit buffers
 # driven through 100 ohm with 0.15 ns edges. Over 3.0 to 3.6 V they move by 0.3 ns at most.
-# Each complement lags its true line by about 0.2 ns, and that skew moves the drop per count.
+# Each complement switches about 0.2 ns apart from its true line, and that skew moves the
+# drop per count.
 SWITCH_LINES = {
     "refa": ("ref", False, 1.68e-9, 0.81e-9),
     "refa_b": ("ref", True, 1.87e-9, 1.04e-9),

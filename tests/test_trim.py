@@ -132,7 +132,7 @@ def test_reference_lines_break_before_make():
     assert levels == [0, 3.3]
     assert b_off < a_on - 1e-9 and a_off < b_on - 1e-9
     assert a_off - a_on == pytest.approx(trim.PHASE - 1.68e-9 + 0.81e-9)
-    # each complement lags its true line
+    # refa_b lags refa
     (ab_off, ab_on), _ = edges(trim.switch_points(spans, "refa_b", 3.3))
     assert ab_off - a_on == pytest.approx(0.19e-9, abs=1e-13) and ab_on - a_off == pytest.approx(0.23e-9, abs=1e-13)
 

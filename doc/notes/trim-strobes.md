@@ -18,7 +18,7 @@ With the driver and comparator in the deck a point cost about 38 CPU-min and a c
 
 At tt_3v3_27, word 15 gives 0.97607 and 0.97564 mV per count across C_int, against 0.971 mV in the column bench. That is +0.52 % and +0.48 %, so the mean sits on the edge of the 0.5 % we allow this bench. With the real driver the same run gave 0.9721 and 0.9719 mV, so the ideal strobes add 0.41 %. At ff_3v6_m20 they add 0.6 % (0.9820 and 0.9831 mV, against 0.9761 and 0.9772 mV with the driver).
 
-The offset comes from the driver's skew, not from its delays. In the driver each complement changes about 0.2 ns after its true line, and with 0.3 ns edges that is most of an edge. refb_b rises 0.17 ns before refb falls, so the half-size dummy fills while refb's switch is still closed, and refb's own charge then lands on C_ref. We saved C_ref's node in the word run at tt. C_ref starts each period at −9.9 mV, against +1.3 mV when each complement switches with its true line. That 11 mV on C_ref is about 1 % of the 77 fC it carries. With the complements switching with their true lines, word 15 gives 0.9672 and 0.9669 mV. The driver's slower edges (refa's 10 to 90 % is 0.6 ns) take back part of the skew.
+The offset comes from the driver's skew, not from its delays. In the driver each complement switches about 0.2 ns apart from its true line, and with 0.3 ns edges that is most of an edge. refb_b rises 0.17 ns before refb falls, so the half-size dummy fills while refb's switch is still closed, and refb's own charge then lands on C_ref. We saved C_ref's node in the word run at tt. C_ref starts each period at −9.9 mV, against +1.3 mV when each complement switches with its true line. That 11 mV on C_ref is about 1 % of the 77 fC it carries. With the complements switching with their true lines, word 15 gives 0.9672 and 0.9669 mV. The driver's slower edges (refa's 10 to 90 % is 0.6 ns) take back part of the skew.
 
 ## Results
 
