@@ -50,8 +50,9 @@ case stands in ``signoff/pending``.
      - serious
      - Windowed ramp runs, per-word slopes from segments of one run, the comparator core
        alone in the offset bench, and a CPU budget for each bench.
-     - the CPU time of each bench, recorded in the README; the column bench is still
-       about twice its budget with a 32-count hold-off, and stands in ``signoff/pending``
+     - the CPU time of each bench, recorded in the README's results; the column bench at
+       the product's hold-off is still about three times its budget with every core busy,
+       and stands in ``signoff/pending``
    * - R5
      - The offset loop's hold common mode has no loop gain, so the aux amp has no
        working input level and the row sees the raw offset.
@@ -206,9 +207,11 @@ case stands in ``signoff/pending``.
    * - C8
      - CI's CPU time is over the plan's budget.
      - serious
-     - The phase driver's cost per count fell by about a quarter. The column bench at the
-       product's hold-off, the trim without forced starts and the power bench still take
-       more than their budgets.
+     - The phase driver's cost per count fell by about a quarter, the column's clock is a
+       digital ring, the trim drives the ramp's switch lines from sources with the driver's
+       delays, and the power bench's logic deck starts just after the supply ramp. A
+       clean-clone CI run takes about 36 minutes and 216 CPU-min; the column, offset,
+       resolution and power benches still take more than their budgets.
      - the CPU column of the README's results; open in ``signoff/pending``
    * - C9
      - resolution and overdrive reach their operating point only through the transient
@@ -289,8 +292,8 @@ case stands in ``signoff/pending``.
      - in ``signoff/pending``
    * - E8
      - The budgets are not restated: the 19 kOhm rppd adds 46 to 75 uV of common DAC
-       noise, and the column bench at the product's hold-off is about 19 CPU-min a
-       corner.
+       noise, and the column bench at the product's hold-off is about 14 CPU-min a
+       corner alone and 23 with every core busy.
      - minor
      - Noise and CPU are measured, not budgeted, for now.
      - noise row and the CPU column of the README's results; in ``signoff/pending``

@@ -8,4 +8,6 @@ The 150 MHz clock was an analog pulse source into an adc_bridge. The logic runs 
 
 The power bench's logic deck, 283 cells at transistor level, is its longer deck. A maximum step of 0.2 or 0.5 ns there ends in 'timestep too small' at the clock or at l_rst, so it keeps 0.1 ns; we release rst_n at 110 ns, just after the supply ramp, instead of 200 ns and stop at 690 ns, which takes it from about 16 to 12 CPU-min with the logic power within 0.3 % (0.1108 against 0.1110 mW, schematic, tt_3v3_27).
 
-The column bench is still above the plan's 12 CPU-min a corner, and stays on the pending list with the rest of the run's budget.
+ngspice's KLU solver (`.options klu`) was no faster on either deck: the column bench had not finished after 14.7 CPU-min at tt_3v3_27, and the logic deck took 14.1 CPU-min against 12.1 with Sparse 1.3. Nor did looser tolerances (vntol 10 uV, abstol 10 pA, and xtrtol 10): with the unchanged deck beside them, none had finished after 15 CPU-min.
+
+The column bench is still above the plan's 8 CPU-min a corner, and stays on the pending list with the rest of the run's budget.
