@@ -210,7 +210,7 @@ case stands in ``signoff/pending``.
      - The phase driver's cost per count fell by about a quarter, the column's clock is a
        digital ring, the trim drives the ramp's switch lines from sources with the driver's
        delays, and the power bench's logic deck starts just after the supply ramp. A
-       clean-clone CI run takes about 36 minutes and 216 CPU-min; the column, offset,
+       clean-clone CI run takes about 37 minutes and 225 CPU-min; the column, offset,
        resolution and power benches still take more than their budgets.
      - the CPU column of the README's results; open in ``signoff/pending``
    * - C9
