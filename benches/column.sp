@@ -1,8 +1,6 @@
 * whole column: reset read and a 128-count read of a 100 mV signal
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/column.spice
 .include $ROOT/benches/signal_packet.spice
-.include $ROOT/benches/column_fixture.spice
 .options method=gear reltol=1e-3 xtrtol=7
 
 * rst_n rises at trstn; the synchroniser starts count 0 at 416.7 ns, and the product's
@@ -13,9 +11,20 @@
 .param tstop={tsig + 131*tcount}
 .csparam tstop={tstop}
 
+* replicas first, then the column with their packet
+.param cal=1 qpk=1
+.include $ROOT/benches/column_fixture.spice
+
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_logic.vvp"]
 
 .control
+* packet for a 100 mV step, from the replicas alone
+tran 1n $&tcal_end uic
+let tq = tcal_end - 1n
+meas tran packet_fc find v(qm) at=$&tq
+alterparam qpk=$&packet_fc
+alterparam cal=0
+reset
 save col vstart comp_out in_cmp xcol.irun xcol.ihold xcol.rampout xcol.xramp.vg valid vdda vddl
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 tran 0.25n $&tstop uic

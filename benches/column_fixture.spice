@@ -1,6 +1,23 @@
 * whole-column fixture: supplies, bench pixel, black-level loop, references, clocks and the logic
-* The including deck sets trstn, trow and tsig, includes signal_packet.spice and defines the
-* d_cosim model "logic".
+* The including deck sets trstn, trow, tsig, cal and qpk, includes signal_packet.spice and defines
+* the d_cosim model "logic". It runs the packet's replicas alone (cal = 1) to tcal_end, then sets
+* qpk from their node qm and runs the column (cal = 0). In the column run the replicas would cost
+* about a tenth of every iteration to the end.
+
+* logic output drive: the bridge's 0.1 ns edges on the logic's supply, through about a buf_2's
+* output resistance. Ten stdcell buffers here cost a tenth of every iteration of the run.
+.subckt logic_drive out in vsup
+Bd drive 0 v=v(in)*v(vsup)/1.2
+Rd drive out 1k
+.ends
+
+.param tcal_end={trow+950n}
+.csparam tcal_end={tcal_end}
+
+* The replicas' reset falls with the main pixel's, as their column level still moves with the bias.
+.if (cal == 1)
+Xcal qm packet_replicas trst={trow-240n} tcal={trow+190n}
+.else
 
 * supplies
 Vdd vdda 0 pwl(0 0 100n {vdd})
@@ -18,9 +35,9 @@ Rtx tx_s tx 1k
 Cpd pd 0 2f
 Xpix col pd rst tx sel vpix 0 pixel
 
-* signal packet for a 100 mV step, calibrated on replica pixels after the same reset
+* signal packet for a 100 mV step, qpk in fC, in the replicas' 150 ns window
 Vpk pk_s 0 pwl(0 0 {tsig-260n} 0 {tsig-259.8n} 1 {tsig-110n} 1 {tsig-109.8n} 0)
-Xpk pd pk_s signal_packet trst={trow-240n} tcal={trow+190n}
+Bpk pd 0 i=v(pk_s)*{qpk*1e-15/150n}
 
 * black-level loop of the chip: samples the column after pixel reset, holds it plus 12 mV
 Ebl col_copy 0 col 0 1
@@ -67,20 +84,19 @@ Aout [d_cmp d_rst d_off d_smp d_shr d_hrst d_short d_hold d_run d_ref
 + [l_cmp l_rst l_off l_smp l_shr l_hrst l_short l_hold l_run l_ref
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid clipped] to_analog
 
-* stdcell output drive of the logic, on a supply of its own
-* The power bench counts the logic's vddl from its cell netlist, so these stay off vddl.
-Vddlb vddlb 0 pwl(0 0 100n {vddl})
-Xb1 in_cmp l_cmp vddlb 0 sg13g2_buf_2
-Xb2 in_rst l_rst vddlb 0 sg13g2_buf_2
-Xb3 in_off l_off vddlb 0 sg13g2_buf_2
-Xb4 in_smp l_smp vddlb 0 sg13g2_buf_2
-Xb5 in_shr l_shr vddlb 0 sg13g2_buf_2
-Xb6 in_hrst l_hrst vddlb 0 sg13g2_buf_2
-Xb7 in_short l_short vddlb 0 sg13g2_buf_2
-Xb8 in_hold l_hold vddlb 0 sg13g2_buf_2
-Xb9 in_run l_run vddlb 0 sg13g2_buf_2
-Xb10 in_ref l_ref vddlb 0 sg13g2_buf_2
+* logic output drive
+Xb1 in_cmp l_cmp vddl logic_drive
+Xb2 in_rst l_rst vddl logic_drive
+Xb3 in_off l_off vddl logic_drive
+Xb4 in_smp l_smp vddl logic_drive
+Xb5 in_shr l_shr vddl logic_drive
+Xb6 in_hrst l_hrst vddl logic_drive
+Xb7 in_short l_short vddl logic_drive
+Xb8 in_hold l_hold vddl logic_drive
+Xb9 in_run l_run vddl logic_drive
+Xb10 in_ref l_ref vddl logic_drive
 
 * trim word 15
 Xcol vdda vddl 0 col vref vstart lo hi hi hi hi
 + in_cmp in_rst in_off in_smp in_shr in_hrst in_short in_hold in_run in_ref comp_out column
+.endif

@@ -27,7 +27,8 @@ Cpd pd 0 2f
 
 * calibrated packet, then a large one for the swing
 Vpk pk_s 0 pwl(0 0 {tsig-260n} 0 {tsig-259.8n} 1 {tsig-110n} 1 {tsig-109.8n} 0)
-Xpk pd pk_s signal_packet
+Xpk qm packet_replicas trst={trst} tcal=1250n
+Bpk pd 0 i=v(pk_s)*v(qm)*{1e-15/150n}
 Ifull pd 0 pwl(0 0 {tfull-260n} 0 {tfull-259.8n} {qfull/150n} {tfull-110n} {qfull/150n} {tfull-109.8n} 0)
 
 * column bias from the bias block, other outputs into diodes
@@ -45,7 +46,7 @@ Xsink col_k ib_sink 0 column_sink
 
 .control
 set num_threads=1
-save col xpix.fd pd vpsink#branch xpk.qm xpk.r1 xpk.s1 xpk.r2 xpk.s2 xpk.col1 ib_sink
+save col xpix.fd pd vpsink#branch qm xpk.r1 xpk.s1 xpk.r2 xpk.s2 xpk.col1 ib_sink
 tran 1n 7.7u
 rusage trantime traniter tranpoints
 
@@ -81,7 +82,7 @@ meas tran vpre avg v(col) from=$&pre0 to=$&pre1
 meas tran vpost avg v(col) from=$&post0 to=$&post1
 meas tran fdpre avg v(xpix.fd) from=$&pre0 to=$&pre1
 meas tran fdpost avg v(xpix.fd) from=$&post0 to=$&post1
-meas tran qpk find v(xpk.qm) at=$&tsig
+meas tran qpk find v(qm) at=$&tsig
 meas tran r1 find v(xpk.r1) at=$&tsig
 meas tran s1 find v(xpk.s1) at=$&tsig
 meas tran r2 find v(xpk.r2) at=$&tsig

@@ -1,14 +1,8 @@
-* signal packet for a 100 mV column step
-* Two replica pixels take q1 and q2 while the macro starts, and the main packet is the
-* secant between their held column steps, so the corner and the bow of the step per charge
-* drop out. They have their own supply and row lines, so the macro's vdda does not see them.
-*
-* Wiring in a column bench: include this file, keep Cpd, drop Iph, and add
-*   Vpk pk_s 0 pwl(0 0 {tsig-260n} 0 {tsig-259.8n} 1 {tsig-110n} 1 {tsig-109.8n} 0)
-*   Xpk pd pk_s signal_packet
-* The window must have 0.2 ns edges and a 150 ns top, the shape of the replicas' own, and
-* start after tcal + 800 ns. The replicas' reset falls at trst; keep it at the main pixel's.
-.subckt signal_packet pd window params: target=0.1 q1=0.85f q2=1.1f trst=823.3n tcal=1250n
+* replica pixels for the signal packet of a 100 mV column step
+* Two replica pixels take q1 and q2 after their own reset, and the packet is the secant between
+* their held column steps, so the corner and the bow of the step per charge drop out. They have
+* their own supply and row lines. Node qm holds the packet in fC from tcal + 750 ns on.
+.subckt packet_replicas qm params: target=0.1 q1=0.85f q2=1.1f trst=2u tcal=2.43u
 .param tw=150n
 
 * replica supply and row lines, bench levels
@@ -54,7 +48,6 @@ Cr2 r2 0 1p
 Cs1 s1 0 1p
 Cs2 s2 0 1p
 
-* main packet, in fC on node qm
+* main packet, in fC
 Bqm qm 0 v=1e15*({q1} + ({q2}-{q1})*({target} - (v(r1)-v(s1)))/max(v(r2)-v(s2)-v(r1)+v(s1), 1m))
-Bpk pd 0 i=v(window)*v(qm)*{1e-15/tw}
-.ends signal_packet
+.ends packet_replicas

@@ -1,7 +1,5 @@
 * whole column through 32 counts of a signal read, logic in Icarus with a 2-count hold-off
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/signal_packet.spice
-.include $ROOT/benches/column_fixture.spice
 .options method=gear reltol=1e-3 xtrtol=7
 
 .param trstn=400n tcount=20n
@@ -10,9 +8,20 @@
 .param tstop={tsig + 36*tcount}
 .csparam tstop={tstop}
 
+* replicas first, then the column with their packet
+.param cal=1 qpk=1
+.include $ROOT/benches/column_fixture.spice
+
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_logic_power.vvp"]
 
 .control
+* packet for a 100 mV step, from the replicas alone
+tran 1n $&tcal_end uic
+let tq = tcal_end - 1n
+meas tran packet_fc find v(qm) at=$&tq
+alterparam qpk=$&packet_fc
+alterparam cal=0
+reset
 save vdda vddl in_cmp xcol.irun xcol.ihold i(Vdd) i(Vddl) i(Vpixs)
 tran 0.25n $&tstop uic
 rusage trantime traniter tranpoints

@@ -10,4 +10,6 @@ The power bench's logic deck, 283 cells at transistor level, is its longer deck.
 
 ngspice's KLU solver (`.options klu`) was no faster on either deck: the column bench had not finished after 14.7 CPU-min at tt_3v3_27, and the logic deck took 14.1 CPU-min against 12.1 with Sparse 1.3. Nor did looser tolerances (vntol 10 uV, abstol 10 pA, and xtrtol 10): with the unchanged deck beside them, none had finished after 15 CPU-min.
 
+A profile of the column bench (perf, tt_3v3_27, first 1.5 us) put 57 % of the time in the PSP model's evaluation and 16 % more in its maths library; the matrix factor and solve took about 15 %. The cost of an iteration thus grows with the number of transistors, switching or not: removing 46 of 462 took 11 % off the same 1.5 us. Two bench parts did not need to be there for the whole run. The signal packet's replica pixels, with their own bias, only find the packet in the first microsecond after the row's reset, and now run alone before the column (see the note on the signal packet). The ten kit buffers between the logic's bridges and the phase driver are now the bridge's edges through 1 kOhm. With both, the column bench at tt_3v3_27 (`signoff sim ... column --corner tt_3v3_27`, schematic, with two to four other simulations running) took 706 CPU-s against 1176 in the last CI run, with code 104, crossings 10 and 114, the drop per count 0.9705 mV and the change between reads -0.26 %, as before; the step between crossings came out at 100.67 mV against 100.41.
+
 The column bench is still above the plan's 8 CPU-min a corner, and stays on the pending list with the rest of the run's budget.

@@ -38,7 +38,7 @@ The column benches run the RTL through d_cosim. benches/logic_cosim.sp is the wo
 - `.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_logic.vvp"]`. signoff replaces $ROOT and links the compiled file into the run folder under a name of its own, rewriting sim_args to match.
 - The d_cosim instance lists the module's inputs in port order, then its outputs, buses most significant bit first: `[d_clk d_rst_n d_start d_rc10 ... d_rc0 d_comp]` and `[d_cmp d_rst d_off d_smp d_shr d_hrst d_short d_hold d_run d_ref d_c11 ... d_c0 d_valid d_clipped]`.
 - Every adc_bridge has one threshold (in_low = in_high = 0.6 V), because a bridge with two passes an unknown during each edge and Icarus then counts two posedges. The dac_bridges have 0.1 ns edges.
-- Each logic output that feeds the phase driver goes through a kit sg13g2_buf_2 at vddl. The deck includes the kit's stdcell SPICE file, and signoff keeps only the cells used (it wrote sg13g2_buf_2 into the run's cells.spice).
+- Each logic output that feeds the phase driver first went through a kit sg13g2_buf_2 at vddl. Those ten buffers took about a tenth of every iteration of a column run, so each line is now the bridge's 0.1 ns edge scaled to vddl, through 1 kOhm (logic_drive in the column fixture).
 - rst_n is low from time zero with no edge, as at power-up; the reset synchroniser on clk resets every flop (see the note on the logic reset).
 
 The bench holds off 256 counts, then converts one row with a 24-count signal read, and its comparator stand-in is high for 12 counts of the reset read and 20 of the signal read. At tt it prints 381 ph_cmp pulses, code 8, clipped 0, code_valid at 7.571 us and ramp_run rising at 5.491 us, as the sequence then predicted (the logic held ramp_short between rows at that time). Without the phase driver the 7.65 us run takes 100 s of CPU time, and with the phase driver as transistors about 28 minutes, so most of a column bench's time will go into the hold-off unless it starts from a saved state.
