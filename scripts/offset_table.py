@@ -35,6 +35,11 @@ def sample_row(folder):
     for key, pattern in FIELDS.items():
         found = re.search(pattern, text)
         row[key] = found.group(1) if found else "-"
+    record = folder / "decisions.txt"
+    if row["rejected"] == "-" and row["points"] != "-" and record.is_file():
+        # every accepted point is one row of the record
+        accepted = sum(1 for line in record.read_text().splitlines()[1:] if line.strip())
+        row["rejected"] = str(int(row["points"]) - accepted)
     post = folder / "post.log"
     found = re.search(r"offset_mv = ([0-9.eE+-]+)", post.read_text()) if post.is_file() else None
     row["offset_mv"] = found.group(1) if found else "none"

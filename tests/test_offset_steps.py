@@ -94,3 +94,11 @@ def test_table_shows_a_run_that_stopped(tmp_path):
 
 def test_table_of_an_empty_folder_fails(tmp_path):
     assert offset_table.main([str(tmp_path)]) == 1
+
+
+def test_table_counts_rejected_points_from_the_record(tmp_path):
+    log = "Transient analysis time = 50\nTransient iterations = 900\nTransient timepoints = 250\n"
+    sample = write_run(tmp_path, log, "offset_mv = 0.1000\n")
+    rows = "\n".join(f"{n * 1e-10:.3e} 0 1.2 0 0" for n in range(240))
+    (sample / "decisions.txt").write_text("time comp vddl inp corr\n" + rows + "\n")
+    assert offset_table.sample_row(sample)["rejected"] == "10"
