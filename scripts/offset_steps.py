@@ -58,6 +58,32 @@ def per_count(time, total_counts):
     return np.bincount(index[index < total_counts], minlength=total_counts)
 
 
+def slow_decisions(record, first, last, start=7.4e-9, level=0.6):
+    """Decisions at 19.9 ns, and for each 0 the time comp_out falls back and the steps from start to that fall."""
+    time, comp = record["time"], record["comp"]
+    ones = 0
+    falls = []
+    steps = []
+    for number in range(first, last):
+        inside = (time >= number * COUNT + 7.0e-9) & (time < number * COUNT + 19.9e-9)
+        phase = time[inside] - number * COUNT
+        value = comp[inside]
+        if len(value) < 2:
+            raise RecordError(f"count {number} has no record after the strobe")
+        if value[-1] >= level:
+            ones += 1
+            continue
+        down = np.nonzero((value[:-1] >= level) & (value[1:] < level))[0]
+        if not len(down):
+            continue
+        index = down[0]
+        fall = phase[index] + (phase[index + 1] - phase[index]) * (value[index] - level) / (value[index] - value[index + 1])
+        falls.append(fall)
+        window = phase[(phase >= start) & (phase <= fall)]
+        steps.extend(np.diff(window))
+    return ones, np.array(falls), np.array(steps)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="decisions.txt of a run")
@@ -65,6 +91,7 @@ def main(argv):
     parser.add_argument("--last", type=int, default=256, help="count after the last")
     parser.add_argument("--bin", type=float, default=0.25e-9, help="fine histogram bin, s")
     parser.add_argument("--fine", action="store_true", help="print the fine histogram too")
+    parser.add_argument("--latch", action="store_true", help="print the late 0 decisions and their steps too")
     args = parser.parse_args(argv)
     try:
         record = read_wrdata(args.record)
@@ -78,7 +105,7 @@ def main(argv):
     print("| Counts | Steps a count, mean | Share of all |")
     print("|---|---|---|")
     for first, last in ((0, 5), (5, 10), (10, 16), (16, 32), (32, 128), (128, 256), (256, total)):
-        if last > total:
+        if last > total or first >= last:
             continue
         print(f"| {first} to {last - 1} | {steps[first:last].mean():.0f} | "
               f"{steps[first:last].sum() / len(time) * 100:.1f} % |")
@@ -92,6 +119,17 @@ def main(argv):
     for name, start, end, count in rows:
         print(f"| {name} | {start * 1e9:.2f} | {end * 1e9:.2f} | {count:.1f} |")
     print(f"| all | | | {mean:.1f} |")
+    if args.latch:
+        try:
+            ones, falls, latch_steps = slow_decisions(record, args.first, args.last)
+        except RecordError as error:
+            print(f"offset_steps: {error}", file=sys.stderr)
+            return 1
+        print(f"ones {ones} of {args.last - args.first}; late falls {len(falls)}", end="")
+        if len(falls):
+            print(f" at {falls.min() * 1e9:.2f} to {falls.max() * 1e9:.2f} ns; steps from 7.4 ns to the fall: "
+                  f"median {np.median(latch_steps) * 1e12:.0f} ps, largest {latch_steps.max() * 1e12:.0f} ps", end="")
+        print()
     if args.fine:
         edges, histogram = fine_histogram(time, args.first, args.last, args.bin)
         for start, value in zip(edges[:-1], histogram):

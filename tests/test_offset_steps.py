@@ -102,3 +102,41 @@ def test_table_counts_rejected_points_from_the_record(tmp_path):
     rows = "\n".join(f"{n * 1e-10:.3e} 0 1.2 0 0" for n in range(240))
     (sample / "decisions.txt").write_text("time comp vddl inp corr\n" + rows + "\n")
     assert offset_table.sample_row(sample)["rejected"] == "10"
+
+
+def latch_record(decided, fall_at):
+    """comp_out rises at 7.45 ns in every count and falls back at fall_at in counts decided 0."""
+    times, values = [], []
+    for number, one in enumerate(decided):
+        start = number * COUNT
+        for phase, value in ((0.1e-9, 0.0), (7.4e-9, 0.0), (7.5e-9, 1.2), (7.6e-9, 1.2)):
+            times.append(start + phase)
+            values.append(value)
+        if not one:
+            times += [start + fall_at - 0.05e-9, start + fall_at + 0.05e-9]
+            values += [1.2, 0.0]
+        times.append(start + 19.95e-9)
+        values.append(1.2 if one else 0.0)
+    return {"time": np.array(times), "comp": np.array(values)}
+
+
+def test_slow_decisions_count_ones_and_time_the_falls():
+    record = latch_record([True, False, False, True], 9.0e-9)
+    ones, falls, steps = offset_steps.slow_decisions(record, 0, 4)
+    assert ones == 2
+    assert len(falls) == 2
+    assert falls == pytest.approx([9.0e-9, 9.0e-9], abs=0.01e-9)
+    # from 7.4 ns: 7.5, 7.6, then 8.95 before the fall at 9.0
+    assert steps.max() == pytest.approx(1.35e-9, abs=0.01e-9)
+
+
+def test_slow_decisions_tell_an_early_fall_from_a_late_one():
+    early = offset_steps.slow_decisions(latch_record([False] * 3, 8.5e-9), 0, 3)[1]
+    late = offset_steps.slow_decisions(latch_record([False] * 3, 9.5e-9), 0, 3)[1]
+    assert late.min() - early.max() == pytest.approx(1.0e-9, abs=0.01e-9)
+
+
+def test_slow_decisions_fail_where_the_record_ends():
+    record = latch_record([True, False], 9.0e-9)
+    with pytest.raises(offset_steps.RecordError):
+        offset_steps.slow_decisions(record, 0, 3)

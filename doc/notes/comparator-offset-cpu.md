@@ -1,8 +1,71 @@
 # Comparator: offset bench run time
 
-The offset row runs 8 mismatch samples at four corners, each 287 counts from a supply ramp, and a sample takes about 1.8 CPU-min against the plan's 1.25. We looked for a cut that keeps every count, the 0.2 mV sweep and the figures. With gear and `tran 0.5n`, ngspice's step limit is the 0.5 ns print step, so the quiet parts of a count sit at 0.5 ns, while most of the 300 steps of a count crowd into the phase edges: the start of compare, the strobe and regeneration, and the start of the offset phase.
+The offset row runs 8 mismatch samples at four corners, each 287 counts from a supply ramp. A run takes 1.7 to 2.6 CPU-min in CI with the machine busy and about 1.5 alone, against the plan's 1.25. Every Newton iteration of this deck costs about the same, 0.3 to 0.4 ms, and almost all of it goes to loading the 75 PSP devices (12.8 of 14.7 s in the first 1.6 us of sample 7, with 1.6 s for factoring and solving), so the run time follows the iteration count and a faster solver cannot help much. We compare decks by iterations, which do not change with the load on the machine. About 187,000 iterations make one CPU-min alone, and the deck takes about 281,000.
 
-We ran samples of the second seed set (`--seed 2`) with each change, all else equal:
+## Where the steps go
+
+We histogrammed the accepted time points of sample 1 at tt_3v3_27 against the phase of the count (`python3 scripts/offset_steps.py build/base_tt/spec/offset/tt_3v3_27_sample_1/decisions.txt`, from the run `signoff sim signoff/gencolumn.toml offset --corner tt_3v3_27 -j 2 --out build/base_tt`). Each window starts 0.1 ns before its edge and runs to the next one:
+
+| Window | From, ns | To, ns | Accepted steps a count, the deck | With chgtol=1e-13 |
+|---|---|---|---|---|
+| compare starts | 0.03 | 6.29 | 51.9 | 30.6 |
+| strobe | 6.29 | 6.69 | 20.1 | 10.0 |
+| reset starts | 6.69 | 7.90 | 45.4 | 22.0 |
+| input moves | 7.90 | 12.96 | 20.0 | 14.0 |
+| reset ends | 12.96 | 13.36 | 23.2 | 11.0 |
+| offset starts | 13.36 | 19.63 | 47.2 | 29.0 |
+| offset ends | 19.63 | 20.02 | 20.9 | 10.0 |
+| whole count | | | 228.8 | 126.6 |
+
+Every count costs about the same. Counts 0 to 4, during the 100 ns supply ramp, take 203 accepted steps each and every later group 226 to 230, so neither the ramp nor the first counts are worth shortening. Within a count, the six phase edges and the 0.4 ns after each take about 140 of the 229 steps in 2.4 ns of the 20. Inside a 0.15 ns ramp the steps are 10 to 20 ps, set by the truncation error of the switch charges. At the end of each ramp ngspice's breakpoint rule restarts at a tenth of the last step, often 1 to 2 ps, and the next six to eight steps double back. Between the edges the 0.5 ns step limit sets about 30 steps a count. On top of the 229 come 53 rejected steps a count, all of them on truncation error: with itl4 raised from 10 to 40 every step and iteration stayed the same.
+
+## Trials
+
+We ran samples 1 and 2 at tt_3v3_27 with one change at a time (`scripts/offset_trial.sh NAME DECK --corner tt_3v3_27 --samples 2`, where DECK is benches/offset.sp with the change, tabulated by `python3 scripts/offset_table.py build/trial/NAME`). The figures are sample 1's; sample 2's are within 2 %. A rejected step is a time point that is not in the record.
+
+| Deck change | Time points | Rejected | Iterations | CPU-s, machine busy | Trips of samples 1 and 2 |
+|---|---|---|---|---|---|
+| none (the deck) | 80,529 | 15,100 | 280,785 | 107 | -0.9 and +0.1 mV |
+| itl4=40 | 80,529 | 15,100 | 280,785 | 110 | equal |
+| 2 ns step limit (`tran 0.5n 5740n 0 2n`) | 76,453 | 14,063 | 268,817 | 83 | equal |
+| phase sources through 3 kohm | 76,835 | 13,690 | 266,832 | 87 | equal |
+| 3 kohm and 2 ns limit | 72,856 | 13,780 | 257,036 | 103 | equal |
+| smooth edges from B sources, no breakpoints | 80,381 | 22,447 | 298,211 | 113 | equal |
+| chgtol=3e-14 | 60,029 | 9,617 | 213,599 | 76 | equal |
+| chgtol=1e-13 | 40,777 | 4,470 | 152,003 | 51 | equal |
+
+The phase driver's output pairs make 0.1 to 0.2 ns edges into 15 to 30 fF, so their source impedance is a few kohm rather than the bench's 500 ohm. Through 3 kohm the edges at the comparator are 116 to 153 ps from 10 to 90 % (count 100), against the ramp's 120 ps, and the steps drop by only 5 %: a softer edge spreads about the same number of steps over a longer time. The smooth edges were quintic steps over 0.24 ns with the ramp's centre and 10 to 90 % time, from B sources that set no breakpoints. They saved 11 % of the accepted steps but added half again as many rejected ones, because a 0.5 ns step now lands inside an edge and is thrown away.
+
+## The charge floor
+
+ngspice allows each charge a truncation error of reltol times the larger of the charge and chgtol. The switches hold less than 10 fC, so chgtol sets their floor, and at reltol 1e-4 the default chgtol of 1e-14 makes it 1e-18 C. chgtol=1e-13 puts the floor back at the 1e-17 C of ngspice's default tolerances and halves the steps in every window of the count. It is the only change we found that reaches 1 CPU-min, but it does not hold up over CI's eight samples at tt_3v3_27 (`signoff sim ... --out build/chg_tt`, and the trial chg_r3k_tt with 3 kohm as well):
+
+| Deck | Iterations of a finished run | Samples that stopped | Trips moved, of those that ran |
+|---|---|---|---|
+| the deck | 276,517 to 290,680 | none | (reference) |
+| chgtol=1e-13 | 148,559 to 155,176 | 7, at 1.608 us | none |
+| chgtol=1e-13, 3 kohm | 145,623 to 152,336 | 2 and 7, at 1.308 and 3.128 us | none |
+| chgtol=3e-14 | 206,731 to 216,267 | none | 3 from +0.7 to +0.9 mV, 7 from -0.1 to +0.1 mV |
+| 3 kohm and 2 ns limit | 253,238 to 263,045 | none | 3 and 7, the same way |
+
+Every stop was "timestep too small, trouble with node cmp". We reran sample 7 from its own deck with `set ngdebug` and every node saved from 1.59 us (build/diag/s7_dbg). The first non-convergence of the run is a NaN in the solution, and cmp is only the first node in the list that no source sets, so every NaN names it. The stop at ss_3v0_m20 with trapezoidal integration named the same node. With the input source Br replaced by v(cols) the run stopped at the same time point after the same number of iterations, so the input's step is not the cause.
+
+All three stops came 7.90 to 7.99 ns into a count, while the latch, enabled at 6.79 ns, was still leaving its metastable point. In sample 7, la and lb sat together near 1.45 V, and their difference then grew 4.8 times in 167 ps and 5.4 times in the next 188 ps, a time constant τ of about 110 ps. Gear-2 puts 3C/2h on the diagonal for a capacitor, so for a mode that grows with time constant τ the Newton matrix becomes singular at a step of 1.5τ, here about 165 ps, and the steps before the stop were 167, 188 and 138 ps. Near that step the Newton update is very large, and we take the NaN to come from a PSP device evaluated there. Once the solution holds a NaN, no smaller step recovers.
+
+The two samples that stopped, 2 and 7, are the two whose decisions at zero input change from count to count in the deck's run (34 and 145 ones in the 224 settling counts from count 32). Their latch gets the least overdrive. After a 0 decision comp_out falls as late as 9.45 and 9.73 ns into the count, only sample 6 (5 ones) comes close with 9.51 ns, and the others fall by 9.32 ns. Over those regenerations, from 7.4 ns to the fall of comp_out, the deck's steps have a median of 56 to 78 ps and a largest of 125 to 139 ps at tt_3v3_27. With chgtol=1e-13 the median in samples 2 and 7 is 155 to 160 ps and the largest 205 to 219 ps, which straddles 1.5τ. The deck itself keeps less than 20 % margin there. These figures come from `python3 scripts/offset_steps.py RECORD --latch`, with `--last 80` for the run that stopped.
+
+Samples 3 and 7 moved by one sweep step, +0.2 mV, in both decks that ran all eight, and in the same direction as the looser tolerances in the earlier trials. Coarser steps smear the input kick at the start of compare and raise the trip by a fraction of a step, so samples close to a step boundary cross it. The deck's own trips there are settled: with a tighter floor, chgtol=3e-15, samples 3 and 7 keep +0.7 and -0.1 mV (384,848 and 392,070 iterations). We ran those two by hand, from copies of their run folders in build/base_tt with the .options line changed, in build/conv (`ngspice -b run.sp`, then `SIGNOFF_DIR=. python3 -m gencolumn.comparator_measure offset`).
+
+These are the trips of the deck with CI's seeds (`signoff sim signoff/gencolumn.toml offset --corner NAME -j 2 --out FOLDER`), against which every change above was compared:
+
+| Corner | Run folder | Trips of samples 1 to 8, mV | Iterations a run |
+|---|---|---|---|
+| tt_3v3_27 | build/base_tt | -0.9, +0.1, +0.7, -0.1, +0.1, +0.5, -0.1, +1.1 | 276,517 to 290,680 |
+| ff_3v6_m20 | build/base_ff | -1.3, +0.1, +1.1, -0.1, -0.1, +0.5, -0.1, +1.1 | 297,927 to 307,553 |
+
+## Earlier trials
+
+We first ran samples of the second seed set (`--seed 2`) at ff_3v6_m20, with sample 20005 at ss_3v0_m20 as a check for stops:
 
 | Deck | Time points, ff 20001 | Iterations, ff 20001 | Trips at ff_3v6_m20 | ss_3v0_m20 sample 20005 |
 |---|---|---|---|---|
@@ -15,6 +78,6 @@ We ran samples of the second seed set (`--seed 2`) with each change, all else eq
 | trapezoidal, 0.5 ns limit | | | | timestep too small at 1.83 us |
 | trapezoidal, xmu 0.4, 2 ns limit | 61,695 | 224,759 | 20001 equal | timestep too small at 1.73 us |
 
-Looser tolerances on gear take a third of the steps off, but they move the trip up by one sweep step, +0.2 mV, in most samples: the trip depends on the input kick at the start of compare, which larger steps smear. Trapezoidal steps at the same reltol keep all eight trips at ff_3v6_m20 and take a quarter of the iterations off, but one sample at ss_3v0_m20 then stops with a time step too small at node cmp, with or without damping, where gear runs through. A run that stops gives no figure, so the deck stays as it was, and the offset bench is still over its budget. The next thing to try is fewer steps at the edges themselves, since a 2 ns limit alone saves only about 4 %.
+## Where this leaves the bench
 
-The times also move with other work on the machine: the deck took 70 to 96 CPU-s a sample at ff_3v6_m20 in these trials, and 94 to 165 CPU-s a sample over the four corners in the run with CI's seed set, with two to four other simulations running.
+The deck stays as it was. Every change that saves more than a few percent lets the steps grow, and larger steps either move the trips of the samples near a step boundary or let a step reach the regeneration time constant of a metastable latch, where the run stops. The 2 ns limit and the 3 kohm sources together save 8.5 % of the iterations, but they too moved samples 3 and 7. The offset bench therefore stays at about 1.5 CPU-min a run alone, over the plan's 1.25.
