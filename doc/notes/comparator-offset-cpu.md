@@ -17,7 +17,7 @@ We histogrammed the accepted time points of sample 1 at tt_3v3_27 against the ph
 | offset ends | 19.63 | 20.02 | 20.9 | 10.0 |
 | whole count | | | 228.8 | 126.6 |
 
-Every count costs about the same. Counts 0 to 4, during the 100 ns supply ramp, take 203 accepted steps each and every later group 226 to 230, so neither the ramp nor the first counts are worth shortening. Within a count, the six phase edges and the 0.4 ns after each take about 140 of the 229 steps in 2.4 ns of the 20. Inside a 0.15 ns ramp the steps are 10 to 20 ps, set by the truncation error of the switch charges. At the end of each ramp ngspice's breakpoint rule restarts at a tenth of the last step, often 1 to 2 ps, and the next six to eight steps double back. Between the edges the 0.5 ns step limit sets about 30 steps a count. On top of the 229 come 53 rejected steps a count, all of them on truncation error: with itl4 raised from 10 to 40 every step and iteration stayed the same.
+Every count costs about the same. Counts 0 to 4, during the 100 ns supply ramp, take 203 accepted steps each and every later group 226 to 230, so neither the ramp nor the first counts are worth shortening. Within a count, the six phase edges and the 0.4 ns after each take about 140 of the 229 steps in 2.4 ns of the 20. Inside a 0.15 ns ramp the steps are 10 to 20 ps, set by the truncation error of the switch charges. At the end of each ramp ngspice's breakpoint rule restarts at a tenth of the last step, often 1 to 2 ps, and the next six to eight steps double back. Between the edges the 0.5 ns step limit sets about 30 steps a count. On top of the 229 come 53 rejected steps a count. Raising itl4 from 10 to 40 left every step and iteration as they were.
 
 ## Trials
 
@@ -31,10 +31,13 @@ We ran samples 1 and 2 at tt_3v3_27 with one change at a time (`scripts/offset_t
 | phase sources through 3 kohm | 76,835 | 13,690 | 266,832 | 87 | equal |
 | 3 kohm and 2 ns limit | 72,856 | 13,780 | 257,036 | 103 | equal |
 | smooth edges from B sources, no breakpoints | 80,381 | 22,447 | 298,211 | 113 | equal |
+| maxord=1, backward Euler | 307,948 | 127,709 | 984,496 | 321 | equal |
 | chgtol=3e-14 | 60,029 | 9,617 | 213,599 | 76 | equal |
 | chgtol=1e-13 | 40,777 | 4,470 | 152,003 | 51 | equal |
 
 The phase driver's output pairs make 0.1 to 0.2 ns edges into 15 to 30 fF, so their source impedance is a few kohm rather than the bench's 500 ohm. Through 3 kohm the edges at the comparator are 116 to 153 ps from 10 to 90 % (count 100), against the ramp's 120 ps, and the steps drop by only 5 %: a softer edge spreads about the same number of steps over a longer time. The smooth edges were quintic steps over 0.24 ns with the ramp's centre and 10 to 90 % time, from B sources that set no breakpoints. They saved 11 % of the accepted steps but added half again as many rejected ones, because a 0.5 ns step now lands inside an edge and is thrown away.
+
+A smaller maximum order leaves backward Euler, whose first-order error needs about three times the steps. The ramptime option only ramps the independent sources from zero at the start of the transient, and the supplies here already ramp over 100 ns, so it cannot bound the steps at the phase edges and we did not run it.
 
 ## The charge floor
 
@@ -80,4 +83,4 @@ We first ran samples of the second seed set (`--seed 2`) at ff_3v6_m20, with sam
 
 ## Where this leaves the bench
 
-The deck stays as it was. Every change that saves more than a few percent lets the steps grow, and larger steps either move the trips of the samples near a step boundary or let a step reach the regeneration time constant of a metastable latch, where the run stops. The 2 ns limit and the 3 kohm sources together save 8.5 % of the iterations, but they too moved samples 3 and 7. The offset bench therefore stays at about 1.5 CPU-min a run alone, over the plan's 1.25.
+The deck stays as it was, at about 281,000 iterations and 1.5 CPU-min a run alone, over the plan's 1.25. One CPU-min needs about a third fewer iterations. The steps are set by the truncation error of small charges at the phase edges and in the latch, and every change that saves more than a few percent lets them grow. Larger steps then either raise the trips of the samples next to a step boundary (3 and 7 with CI's seeds) or bring a step near 1.5 times the regeneration time constant of a latch that starts metastable, where a NaN stops the run. The 2 ns limit and the 3 kohm sources together save 8.5 % of the iterations, and they too moved samples 3 and 7. Iterations cost the same in any of these decks, because loading the PSP devices takes nearly all of the time.
