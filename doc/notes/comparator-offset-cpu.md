@@ -42,7 +42,7 @@ Looser Newton tolerances (vntol and abstol ten times larger) saved under 3 %, si
 
 ## The charge floor
 
-ngspice allows each charge a truncation error of reltol times the larger of the charge and chgtol. The switches hold less than 10 fC, so chgtol sets their floor, and at reltol 1e-4 the default chgtol of 1e-14 makes it 1e-18 C. chgtol=1e-13 puts the floor back at the 1e-17 C of ngspice's default tolerances and halves the steps in every window of the count. It is the only change we found that reaches 1 CPU-min, but it does not hold up over CI's eight samples at tt_3v3_27 (`signoff sim ... --out build/chg_tt`, and the trial chg_r3k_tt with 3 kohm as well):
+ngspice allows each charge a truncation error of reltol times the larger of the charge and chgtol. The switches hold less than 10 fC, so chgtol sets their floor, and at reltol 1e-4 the default chgtol of 1e-14 makes it 1e-18 C. chgtol=1e-13 puts the floor back at the 1e-17 C of ngspice's default tolerances and halves the steps in every window of the count. It is the only change we found that reaches 1 CPU-min, but it does not hold up over CI's eight samples at tt_3v3_27. We ran chgtol=1e-13 in benches/offset.sp through `signoff sim signoff/gencolumn.toml offset --corner tt_3v3_27 -j 2 --out build/chg_tt`, and the other decks through `scripts/offset_trial.sh NAME DECK --corner tt_3v3_27`, which runs all eight:
 
 | Deck | Iterations of a finished run | Samples that stopped | Trips moved, of those that ran |
 |---|---|---|---|
