@@ -32,13 +32,14 @@ We ran samples 1 and 2 at tt_3v3_27 with one change at a time (`scripts/offset_t
 | 3 kohm and 2 ns limit | 72,856 | 13,780 | 257,036 | 103 | equal |
 | smooth edges from B sources, no breakpoints | 80,381 | 22,447 | 298,211 | 113 | equal |
 | vntol=1e-5, abstol=1e-11 | 80,465 | 15,142 | 273,316 | 120 | equal |
+| maxord=3 | 80,529 | 15,100 | 280,785 | 98 | equal |
 | maxord=1, backward Euler | 307,948 | 127,709 | 984,496 | 321 | equal |
 | chgtol=3e-14 | 60,029 | 9,617 | 213,599 | 76 | equal |
 | chgtol=1e-13 | 40,777 | 4,470 | 152,003 | 51 | equal |
 
 The phase driver's output pairs make 0.1 to 0.2 ns edges into 15 to 30 fF, so their source impedance is a few kohm rather than the bench's 500 ohm. Through 3 kohm the edges at the comparator are 116 to 153 ps from 10 to 90 % (count 100), against the ramp's 120 ps, and the steps drop by only 5 %: a softer edge spreads about the same number of steps over a longer time. The smooth edges were quintic steps over 0.24 ns with the ramp's centre and 10 to 90 % time, from B sources that set no breakpoints. They saved 11 % of the accepted steps but added half again as many rejected ones, because a 0.5 ns step now lands inside an edge and is thrown away.
 
-Looser Newton tolerances (vntol and abstol ten times larger) saved under 3 %, since most time points already converge in three or four iterations. A smaller maximum order leaves backward Euler, whose first-order error needs about three times the steps. The ramptime option only ramps the independent sources from zero at the start of the transient, and the supplies here already ramp over 100 ns, so it cannot bound the steps at the phase edges and we did not run it.
+Looser Newton tolerances (vntol and abstol ten times larger) saved under 3 %, since most time points already converge in three or four iterations. A smaller maximum order leaves backward Euler, whose first-order error needs about three times the steps, and maxord=3 gave exactly the deck's steps, because ngspice's step control raises the order only from 1 to 2. The ramptime option only ramps the independent sources from zero at the start of the transient, and the supplies here already ramp over 100 ns, so it cannot bound the steps at the phase edges and we did not run it.
 
 ## The charge floor
 
