@@ -41,8 +41,9 @@ def column_record(path, signal_ua=100.0, other_ua=50.0, drop=()):
     write(path, columns)
 
 
-def logic_record(path, read_ua=80.0, other_ua=40.0):
-    time = np.arange(0, 60 * PERIOD, STEP)
+def logic_record(path, read_ua=80.0, other_ua=40.0, time=None):
+    if time is None:
+        time = np.arange(0, 60 * PERIOD, STEP)
     count = time / PERIOD
     run = (count < 5) | (count >= 21)
     read = (count >= 21) & (count < 29)
@@ -95,6 +96,17 @@ def test_logic_part_takes_the_read(tmp_path):
     assert logic_part(path)["logic_mw"] == pytest.approx(0.080 * 1.2, rel=0.02)
     logic_record(path, read_ua=40.0, other_ua=80.0)
     assert logic_part(path)["logic_mw"] == pytest.approx(0.040 * 1.2, rel=0.02)
+
+
+def test_logic_part_on_step_points(tmp_path):
+    # uneven steps, fine at each count's start, and a time written twice as at a breakpoint
+    count = np.arange(60)
+    fine = (count[:, None] + np.linspace(0, 0.1, 11)[None, :]).ravel()
+    coarse = (count[:, None] + np.linspace(0.2, 1, 4, endpoint=False)[None, :]).ravel()
+    time = np.sort(np.concatenate((fine, coarse, [25.0]))) * PERIOD
+    path = tmp_path / "power_logic.dat"
+    logic_record(path, time=time)
+    assert logic_part(path)["logic_mw"] == pytest.approx(0.080 * 1.2, rel=0.02)
 
 
 def test_missing_record_fails(tmp_path):

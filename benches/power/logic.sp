@@ -27,9 +27,10 @@ Xdrv vdda vddd 0 l_cmp l_rst l_off l_smp l_shr l_hrst l_short l_hold l_run l_ref
 
 .control
 save vddl l_cmp l_run i(Vddl)
-tran 0.1n 690n
+* the 8 measured counts of the reset read end at 651 ns
+tran 0.1n 660n
 rusage trantime traniter tranpoints
-linearize
+* no linearize: a 0.1 ns grid through the current spikes moved the mean by up to 0.8 %
 set wr_singlescale
 set wr_vecnames
 let ilogic = -i(Vddl)
