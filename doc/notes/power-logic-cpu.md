@@ -26,6 +26,7 @@ All runs are schematic, tt_3v3_27, one ngspice thread, with the deck that gencol
 | same, tmax 0.15 ns, no clock resistors, 660 ns | 311.4 ns | 674 | 3,692 | 31,512 | |
 | same, tmax 1 ns, no clock resistors, 660 ns | 230.7 ns | 365 | 1,773 | 19,786 | |
 | gear, trtol 1, tmax 1 ns, 660 ns | 296.7 ns, clk | 951 | 5,478 | 44,822 | |
+| gear, 0.1 ns limit, 660 ns, step points (the deck now; `signoff sim`, build/final) | ends | 833 | 9,932 | 37,454 | 0.11067 |
 | gear, 0.1 ns limit, no clock resistors, 660 ns | ends | 785 | 9,974 | 37,725 | 0.11066 (0.11154) |
 | gear, 0.1 ns in the edges and 1 ns between them, 660 ns | ends | 834 | 8,304 | 34,742 | 0.11072 (0.11084) |
 | same, 2 ns between the edges | ends | 841 | 8,253 | 34,803 | 0.11072 (0.11084) |
@@ -37,10 +38,12 @@ All runs are schematic, tt_3v3_27, one ngspice thread, with the deck that gencol
 
 The step limit in the edges and a longer one between them came from a small Verilog-A module, compiled with OpenVAF, that calls $bound_step on the clock's phase: 0.1 ns for 2.4 ns after each rising clock edge and for 1 ns after each falling one, and 1 ns elsewhere (2.3 ns, 0.6 ns and 2 ns in the second run). It saved 8 % of the iterations, since the quiet parts of a count cost only two or three iterations a point at 0.1 ns, and the rejected points rose from 944 to 1246. We dropped it as not worth a compiled model in the bench.
 
-Trapezoidal steps take about a third of the iterations off, but every count draws 2 to 8 % more charge than under gear, 4.6 % over the window. Each PSP instance has an internal gate node behind a small gate resistance, far stiffer than any step, and trapezoidal integration leaves such nodes ringing from step to step instead of damping them. A 0.5 ns limit also failed late in the run. We keep gear.
+Trapezoidal steps take about a third of the iterations off, but every count draws 2 to 8 % more charge than under gear, 4.6 % over the window. We did not save the inner nodes of those runs, so which nodes carry the extra charge is not shown; trapezoidal integration does not damp nodes much stiffer than the step, such as the internal gate node behind each PSP instance's gate resistance, and those are our first suspects. A 0.5 ns limit also failed late in the run. We keep gear.
 
 ## What changed
 
-The deck stops at 660 ns and no longer linearizes its record. Resampling onto a 0.1 ns grid cut through current spikes narrower than the grid, and it moved the mean by up to 0.8 % whenever the steps moved (0.11154 against 0.11066 mW on the step points for the same run). On the step points the old deck and the new one give the same logic power to 0.01 %. gencolumn.power reads the record as before, trapezoids on its own points, and its cases are unchanged.
+The deck stops at 660 ns and no longer linearizes its record. Resampling onto a 0.1 ns grid cut through current spikes narrower than the grid, and it moved the mean by up to 0.8 % whenever the steps moved (0.11154 against 0.11066 mW on the step points for the same run). On the step points the old deck and the new one give the same logic power to 0.01 %. gencolumn.power reads the record as before, with trapezoids on its own points, and a new case gives it a record on uneven steps with one time written twice.
 
-The deck stays above the plan's budget: the logic deck is at about 12 CPU-min alone and the power bench at about 8 for its 8 counts. What would cut it further is a cheaper ph_cmp edge in the bench's own run, which the synthesized netlist does not allow without a clock buffer, or a Newton start that ngspice's OSDI interface does not give.
+In the power bench as signoff runs it (`signoff sim signoff/gencolumn.toml power --corner tt_3v3_27 --out build/final`, with eight other simulations on the machine) the logic deck took 833 CPU-s of transient, 37,454 iterations against 39,188 before, and the column deck beside it 287 CPU-s. The figures are logic_mw 0.11067 against 0.1108 before and power_mw 0.5142 against 0.514.
+
+The power bench stays above the plan's 8 CPU-min, with the logic deck at about 12 to 14 CPU-min. What would cut it further is a ph_cmp edge that Newton can cross in longer steps, which the synthesized netlist, with no clock buffer in front of 42 flops, does not give, or a Newton start after a failed attempt, which ngspice's OSDI interface does not give.
