@@ -38,7 +38,7 @@ All runs are schematic, tt_3v3_27, one ngspice thread, with the deck that gencol
 
 The step limit in the edges and a longer one between them came from a small Verilog-A module, compiled with OpenVAF, that calls $bound_step on the clock's phase: 0.1 ns for 2.4 ns after each rising clock edge and for 1 ns after each falling one, and 1 ns elsewhere (2.3 ns, 0.6 ns and 2 ns in the second run). It saved 8 % of the iterations, since the quiet parts of a count cost only two or three iterations a point at 0.1 ns, and the rejected points rose from 944 to 1246. We dropped it as not worth a compiled model in the bench.
 
-Trapezoidal steps take about a third of the iterations off, but every count draws 2 to 8 % more charge than under gear, 4.6 % over the window. We did not save the inner nodes of those runs, so which nodes carry the extra charge is not shown; trapezoidal integration does not damp nodes much stiffer than the step, such as the internal gate node behind each PSP instance's gate resistance, and those are our first suspects. A 0.5 ns limit also failed late in the run. We keep gear.
+Trapezoidal steps take about a third of the iterations off, but every count draws 2 to 8 % more charge than under gear, 4.6 % over the window. We suspected the stiff internal gate node behind each PSP instance's gate resistance, which trapezoidal integration does not damp. A trapezoidal run to 200 ns with every node saved (tmax 0.5 ns, build/exp/trapgp, 145 CPU-s), set against the gear run with tmax 0.5 ns, does not show it: in the 2.5 ns after the clock edge at 170 ns the gate nodes turn direction 17 times on average against 15 under gear, and no class of node rings more than the plain nets. The extra 2 to 3.5 % per count is still unexplained. A 0.5 ns limit also failed late in the run. We keep gear.
 
 ## What changed
 
