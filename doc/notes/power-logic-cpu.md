@@ -46,4 +46,6 @@ The deck stops at 660 ns and no longer linearizes its record. Resampling onto a 
 
 In the power bench as signoff runs it (`signoff sim signoff/gencolumn.toml power --corner tt_3v3_27 --out build/final`, with eight other simulations on the machine) the logic deck took 833 CPU-s of transient, 37,454 iterations against 39,188 before, and the column deck beside it 287 CPU-s. The figures are logic_mw 0.11067 against 0.1108 before and power_mw 0.5142 against 0.514.
 
+Run again alone just after (build/alone, the same deck, two or three other simulations on the machine), the logic deck took 887 CPU-s for the same 37,454 iterations, so the CPU time of one iteration moved between 22 and 24 ms with the load, and we count the cut in iterations.
+
 The power bench stays above the plan's 8 CPU-min, with the logic deck at about 12 to 14 CPU-min. What would cut it further is a ph_cmp edge that Newton can cross in longer steps, which the synthesized netlist, with no clock buffer in front of 42 flops, does not give, or a Newton start after a failed attempt, which ngspice's OSDI interface does not give.
