@@ -27,7 +27,7 @@ alterparam cal=0
 reset
 save col vstart comp_out in_cmp xcol.irun xcol.ihold xcol.rampout xcol.xramp.vg valid vdda vddl
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-tran 0.25n $&tstop 0 1n uic
+tran 0.25n $&tstop 0 0.5n uic
 rusage trantime traniter tranpoints
 linearize
 set wr_singlescale

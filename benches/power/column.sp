@@ -23,7 +23,7 @@ alterparam qpk=$&packet_fc
 alterparam cal=0
 reset
 save vdda vddl in_cmp xcol.irun xcol.ihold i(Vdd) i(Vddl) i(Vpixs)
-tran 0.25n $&tstop 0 1n uic
+tran 0.25n $&tstop 0 0.5n uic
 rusage trantime traniter tranpoints
 linearize
 set wr_singlescale
