@@ -51,8 +51,8 @@ case stands in ``signoff/pending``.
      - Windowed ramp runs, per-word slopes from segments of one run, the comparator core
        alone in the offset bench, and a CPU budget for each bench.
      - the CPU time of each bench, recorded in the README's results; the column bench at
-       the product's hold-off is still about three times its budget with every core busy,
-       and stands in ``signoff/pending``
+       the product's hold-off takes 11 to 12 CPU-min a corner against 8 with most cores
+       busy, and stands in ``signoff/pending``
    * - R5
      - The offset loop's hold common mode has no loop gain, so the aux amp has no
        working input level and the row sees the raw offset.
@@ -209,9 +209,11 @@ case stands in ``signoff/pending``.
      - serious
      - The phase driver's cost per count fell by about a quarter, the column's clock is a
        digital ring, the trim drives the ramp's switch lines from sources with the driver's
-       delays, and the power bench's logic deck starts just after the supply ramp. A
-       clean-clone CI run takes about 37 minutes and 225 CPU-min; the column, offset,
-       resolution and power benches still take more than their budgets.
+       delays, and the power bench's logic deck starts just after the supply ramp. The
+       column benches find the signal packet in a short run of the replicas alone, drive
+       the phase driver from the bridges, and step at most 0.5 ns. A clean-clone CI run of
+       036f59e took 24 minutes and about 154 CPU-min; the column, offset, resolution and
+       power benches still take more than their own budgets.
      - the CPU column of the README's results; open in ``signoff/pending``
    * - C9
      - resolution and overdrive reach their operating point only through the transient

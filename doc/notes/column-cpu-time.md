@@ -14,6 +14,6 @@ A profile of the column bench (perf, tt_3v3_27, first 1.5 us) put 57 % of the ti
 
 The time points then showed where a count's steps go. In 2.5 us of the column run at tt_3v3_27 (raw points of in_cmp, counts in the hold-off), a count took 141 points: some 75 in the three phase changes, each about 2 ns long, and 4 a nanosecond through the quiet rest, which is the 0.25 ns print step acting as the step limit. With a 1 ns limit (`tran 0.25n ... 0 1n`) a count took 107 points and the 2.5 us took 72,300 iterations against 82,300; with 3 ns, 77,800, because the longer steps need more iterations each. With the 1 ns limit the whole column bench at tt_3v3_27 took 618 CPU-s against 706, with code 104, a 100.61 mV step, a drop per count of 0.9707 mV and a change between reads of -0.27 %. Both crossings came one count later (11 and 115): the ramp sat about 0.4 mV further above the column in the reset read's first counts, which is within what reltol 1e-3 allows on a 1.4 V node, and the CDS code takes it out.
 
-The 1 ns limit did not hold at ss_3v0_m20. In a clean-clone CI run the column bench there stopped with 'timestep too small' at 2.97 us, 1.1 ns into an offset phase, after 182,000 iterations, where the 0.25 ns deck had taken 106,000 to 3.1 us. This is the failure that the offset and power-logic notes describe: Newton cannot cross a fast edge from a long step, and ngspice's OSDI devices retry from the last failed iterate. With a 0.5 ns limit the same 3.1 us ran through in 96,300 iterations, so the column benches run with 0.5 ns (`tran 0.25n ... 0 0.5n`). The runs at every corner are in the README's results.
+The 1 ns limit did not hold at ss_3v0_m20. In a clean-clone CI run the column bench there stopped with 'timestep too small' at 2.97 us, 1.1 ns into an offset phase, after 182,000 iterations, where the 0.25 ns deck had taken 106,000 to 3.1 us. This is the failure that the offset and power-logic notes describe: Newton cannot cross a fast edge from a long step, and ngspice's OSDI devices retry from the last failed iterate. With a 0.5 ns limit the same 3.1 us ran through in 96,300 iterations, so the column benches run with 0.5 ns (`tran 0.25n ... 0 0.5n`). The runs at every corner are in the README's results. The slower edges into the phase driver's request transistors raised the power bench's vdda part from 0.386 to 0.391 mW (clean-clone CI runs of b82b69a and 036f59e, schematic, tt_3v3_27).
 
 The column bench is still above the plan's 8 CPU-min a corner, and stays on the pending list with the rest of the run's budget.
