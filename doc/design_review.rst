@@ -243,8 +243,8 @@ case stands in ``signoff/pending``.
      - The signal read is too short for the bench's signal: the fixed packet gave 113 mV
        and the column drooped about 1.8 mV/us.
      - serious
-     - Bench replica pixels set the packet for a 100 mV step at each corner within the
-       run. The droop is the comparator's input charge, about 5 % of the ramp's distance
+     - Bench replica pixels set the packet for a 100 mV step at each corner, in a short
+       run of their own before the column's. The droop is the comparator's input charge, about 5 % of the ramp's distance
        from the column, and vanishes at each crossing.
      - column bench crossing counts; the pixel bench at four corners
    * - E1
