@@ -26,27 +26,32 @@ def reads(time, irun, ihold, vdda):
     return found
 
 
-def crossing(time, ramp, col, start, end, period):
-    """First time in (start + period, end) where the falling ramp meets col.
+def check_start(time, ramp, col, start, period):
+    """The ramp must start above col, one count into a read.
 
     Between the hold switch opening and the run switch closing the ramp swings by tens of
-    millivolts, below the column and back, and settles within the first count, so the search
-    starts one count in."""
-    inside = (time >= start + period) & (time <= end)
-    index = np.nonzero(inside)[0]
-    difference = ramp[index] - col[index]
-    if not len(index):
+    millivolts, below the column and back, and settles within the first count."""
+    inside = np.nonzero((time >= start + period))[0]
+    if not len(inside):
         raise RecordError(f"read at {start:g} shorter than a count")
-    if difference[0] <= 0:
+    first = inside[0]
+    if ramp[first] - col[first] <= 0:
         raise RecordError(f"ramp below col one count into the read at {start:g}")
-    below = np.nonzero(difference <= 0)[0]
-    if not len(below):
-        raise RecordError(f"no crossing in the read at {start:g}")
-    after = index[below[0]]
-    before = after - 1
-    fraction = (ramp[before] - col[before]) / (
-        (ramp[before] - col[before]) - (ramp[after] - col[after]))
-    return time[before] + fraction * (time[after] - time[before])
+
+
+def column_at_decision(time, col, boundaries, start, end, counts):
+    """col averaged over the count whose decision first reads low.
+
+    The comparator's switches kick the ramp by several millivolts within every count, so the
+    ramp dips below the column counts before the comparator decides; the column, which follows
+    the ramp by a few per cent, is read where the conversion really crosses."""
+    ends = [edge for edge in boundaries if start < edge <= end + 1e-12]
+    stop = ends[counts]
+    begin = ends[counts - 1] if counts else start
+    inside = (time >= begin) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise RecordError(f"no column samples in the deciding count of the read at {start:g}")
+    return float(np.mean(col[inside]))
 
 
 def decided_counts(boundaries, time, comp, threshold, start, end):
@@ -114,9 +119,8 @@ def measure(path):
     (reset_start, reset_end), (signal_start, signal_end) = found[-2], found[-1]
     ramp, col, comp = columns["ramp"], columns["col"], columns["comp"]
 
-    reset_time = crossing(time, ramp, col, reset_start, reset_end, period)
-    signal_time = crossing(time, ramp, col, signal_start, signal_end, period)
-    step = value_at(time, col, reset_time) - value_at(time, col, signal_time)
+    check_start(time, ramp, col, reset_start, period)
+    check_start(time, ramp, col, signal_start, period)
     virtual_ground = columns["vg"]
     lsb = ramp_lsb(time, ramp, virtual_ground, signal_start, signal_end, period)
     reset_lsb = ramp_lsb(time, ramp, virtual_ground, reset_start, reset_end, period)
@@ -126,6 +130,8 @@ def measure(path):
         decided_counts(boundaries, time, comp, vddl / 2, reset_start, reset_end))
     signal_counts = counts_before_crossing(
         decided_counts(boundaries, time, comp, vddl / 2, signal_start, signal_end))
+    step = (column_at_decision(time, col, boundaries, reset_start, reset_end, reset_counts)
+            - column_at_decision(time, col, boundaries, signal_start, signal_end, signal_counts))
     code = output_code(time, columns, vddl)
     return {
         "code_error_lsb": abs(code - step / lsb),

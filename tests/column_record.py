@@ -8,7 +8,8 @@ LSB = 0.977e-3
 
 def make_record(path, reset_gap_lsb=12.5, signal_lsb=102.4, code=None, slope_sign=1.0,
                 counts=240, drop_columns=(), truncate_at=None, signal_slope=1.0,
-                load_bend=0.0, powerup_pulse=False, start_kick=0.0):
+                load_bend=0.0, powerup_pulse=False, start_kick=0.0, count_kick=0.0,
+                signal_kick=None, col_follow=0.0):
     time = np.arange(0, counts * PERIOD, STEP)
     count = time / PERIOD
     vstart, col_reset = 1.5 + reset_gap_lsb * LSB, 1.5
@@ -21,11 +22,17 @@ def make_record(path, reset_gap_lsb=12.5, signal_lsb=102.4, code=None, slope_sig
         run |= (count >= 3) & (count < 7)
     run_start = np.where(count < 88, 16, 96)
     slope = np.where(count < 88, 1.0, signal_slope) * slope_sign * LSB
-    col = np.where(count < 88, col_reset, col_signal)
+    level = np.where(count < 88, col_reset, col_signal)
     # The OTA's input moves by load_bend times the ramp's distance from the column, and the
     # ramp output with it, while the charge on C_int falls by slope a count.
     ideal = vstart - slope * (count - run_start)
-    ramp = np.where(run, (ideal + load_bend * col) / (1 + load_bend), vstart)
+    ramp = np.where(run, (ideal + load_bend * level) / (1 + load_bend), vstart)
+    # the column follows the ramp by col_follow of their distance while a read runs
+    col = level + col_follow * np.where(run, ramp - level, 0.0)
+    phase = count - np.floor(count)
+    # the switches kick the ramp down for 1 ns, 7 ns into every count of a read
+    kick = np.where(count < 88, count_kick, count_kick if signal_kick is None else signal_kick)
+    ramp = np.where(run & (phase >= 0.35) & (phase < 0.4), ramp - kick, ramp)
     # the hold-to-run handover swings the ramp start_kick below the column for 2 ns
     kicked = ((count >= 16) & (count < 16.1)) | ((count >= 96) & (count < 96.1))
     if start_kick:
@@ -34,7 +41,8 @@ def make_record(path, reset_gap_lsb=12.5, signal_lsb=102.4, code=None, slope_sig
     # comp_out holds the decision of the count's compare phase
     decision_time = (np.floor(count) + 1 / 3) * PERIOD
     decision_ramp = np.interp(decision_time, time, ramp)
-    comp_high = decision_ramp > col
+    decision_col = np.interp(decision_time, time, col)
+    comp_high = decision_ramp > decision_col
     if code is None:
         ends = np.arange(1, counts) * PERIOD - 0.1e-9
         sampled = np.interp(ends, time, comp_high.astype(float)) > 0.5
@@ -43,7 +51,6 @@ def make_record(path, reset_gap_lsb=12.5, signal_lsb=102.4, code=None, slope_sig
         code = int(np.sum(sampled & in_signal) - np.sum(sampled & in_reset))
     bits = code & 0xFFF
     valid = (count >= 225) & (count < 226)
-    phase = count - np.floor(count)
     columns = {
         "time": time,
         "col": col,

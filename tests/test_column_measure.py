@@ -114,6 +114,18 @@ def test_kick_below_the_column_as_a_read_starts_is_passed_over(tmp_path):
     assert figures["column_step_mv"] == pytest.approx(102.4 * LSB * 1e3, rel=1e-3)
 
 
+def test_column_is_read_where_the_comparator_decides(tmp_path):
+    # Kicks take the ramp below the column 6 counts before the decision in the reset read
+    # and 15 in the signal read, where the column, following the ramp by 5 %, still sits
+    # 0.3 and 0.75 LSB higher.
+    path = tmp_path / "column.dat"
+    make_record(path, count_kick=6 * LSB, signal_kick=15 * LSB, col_follow=0.05)
+    figures = measure(path)
+    assert figures["code"] == 102
+    assert figures["column_step_mv"] == pytest.approx(102.4 * LSB * 1e3, abs=0.03 * LSB * 1e3)
+    assert figures["code_error_lsb"] == pytest.approx(0.4, abs=0.03)
+
+
 def test_ramp_below_the_column_a_count_in_fails(tmp_path):
     path = tmp_path / "column.dat"
     make_record(path, reset_gap_lsb=-0.5, code=0)
