@@ -212,7 +212,7 @@ case stands in ``signoff/pending``.
        delays, and the power bench's logic deck starts just after the supply ramp. The
        column benches find the signal packet in a short run of the replicas alone, drive
        the phase driver from the bridges, and step at most 0.5 ns. A clean-clone CI run of
-       036f59e took 24 minutes and about 154 CPU-min; the column, offset, resolution and
+       b1db9b5 took 23 minutes and about 144 CPU-min; the column, offset, resolution and
        power benches still take more than their own budgets.
      - the CPU column of the README's results; open in ``signoff/pending``
    * - C9

@@ -19,30 +19,30 @@ gencolumn is a column-readout macro for a CMOS image sensor on IHP SG13G2. It co
 
 ## Results
 
-The figures below are from schematic runs in ngspice with estimated wire loads and junction areas; none comes from the model or from an extracted layout, since neither is built yet. Each names its bench, a bench of `signoff/gencolumn.toml`, and the corners it ran at. Every figure is from one whole `signoff run` of this configuration, made by `.ci/run` in a clean clone of commit 036f59e with an empty HOME on an 8-core machine; the whole `.ci/run` took 24 minutes and about 154 CPU-minutes of user time. CPU times are ngspice's transient time for one run of the bench at one corner, on one thread, read from the run folders, with most of the eight cores busy (see the note on the column's run time).
+The figures below are from schematic runs in ngspice with estimated wire loads and junction areas; none comes from the model or from an extracted layout, since neither is built yet. Each names its bench, a bench of `signoff/gencolumn.toml`, and the corners it ran at. Every figure is from one whole `signoff run` of this configuration, made by `.ci/run` in a clean clone of commit b1db9b5 with an empty HOME on an 8-core machine; the whole `.ci/run` took 23 minutes and about 144 CPU-minutes of user time. CPU times are ngspice's transient time for one run of the bench at one corner, on one thread, read from the run folders, with most of the eight cores busy (see the note on the column's run time).
 
 | Row | Figure | Limit | Result | Bench, corners | CPU per run |
 |---|---|---|---|---|---|
-| function_typical | code_error_lsb | 1.5 LSB | 1.25 LSB: code 105 for a 100.7 mV step, crossings at counts 10 and 115 | column, tt_3v3_27 | 11.7 min |
-| function | code_error_lsb | 2.0 LSB | 1.23 LSB at ss_3v0_85, 0.16 LSB at ss_3v0_m20, 0.52 LSB at ff_3v6_m20 | column, every corner | 11.0 to 12.3 min |
+| function_typical | code_error_lsb | 1.5 LSB | 1.60 LSB (unmet): code 105 for a 100.36 mV step, crossings at counts 10 and 115 | column, tt_3v3_27 | 11.1 min |
+| function | code_error_lsb | 2.0 LSB | 1.38 LSB at ss_3v0_85, 0.28 LSB at ss_3v0_m20, 1.10 LSB at ff_3v6_m20 | column, every corner | 10.8 to 12.0 min |
 | slope_agreement (own row) | lsb_change_pct | within 0.2 % | -0.28 % at tt_3v3_27, +0.33 % at ss_3v0_85, +0.25 % at ss_3v0_m20, +2.9 % at ff_3v6_m20 (unmet) | column, every corner | with the above |
-| resolution | step_mv | 0.5 mV | 0.1 mV at every corner (the smallest step tried); the stretch row's 0.3 mV is met | resolution | 2.6 to 2.9 min |
-| overdrive_recovery | recovery_mv | 1.0 mV | 0.6 mV at every corner | overdrive | 1.1 to 1.3 min |
-| offset | offset_mv | 2.0 mV | 0.1 to 1.3 mV over 8 samples at every corner | offset, fixed-seed mismatch | 1.5 to 2.0 min a sample |
+| resolution | step_mv | 0.5 mV | 0.1 mV at every corner (the smallest step tried); the stretch row's 0.3 mV is met | resolution | 2.7 to 3.0 min |
+| overdrive_recovery | recovery_mv | 1.0 mV | 0.6 mV at every corner | overdrive | 0.9 to 1.2 min |
+| offset | offset_mv | 2.0 mV | 0.1 to 1.3 mV over 8 samples at every corner | offset, fixed-seed mismatch | 1.4 to 1.8 min a sample |
 | gain_trimmed | gain_error_pct | 1 % | within at 11 of 12 points: worst +0.60 % at tt_3v3_27 (word 15), -0.42 % at ss_3v0_85 (word 16); at ff_3v6_m20 (word 14) 0.25 to 0.58 %, and 1.30 % at 85 C and 3.6 V (unmet) | trim, three process corners at 3.0 and 3.6 V, -20 and 85 C | under 1 min a point, with its share of the corner's word run (its decks print no CPU time; wall time from the run folders) |
 | noise | cds_noise_uv | 350 uV | 617 to 832 uV (unmet), 717.5 uV at tt_3v3_27; the stretch row's 200 uV is missed too | noise, every corner, estimate from .noise | about 5 s |
-| power | power_mw | 0.6 mW | 0.519 mW at tt_3v3_27 | power | 17 min: the logic deck 13.4 and the column deck 3.6, side by side |
+| power | power_mw | 0.6 mW | 0.519 mW at tt_3v3_27 | power | 16.5 min: the logic deck 13.0 and the column deck 3.5, side by side |
 | ota_stability | ota_phase_margin_deg | 60 deg | 70.1 to 72.3 deg | stability, every corner | about 12 s |
 | cmfb_stability | cmfb_phase_margin_deg | 45 deg | 59.4 to 75.6 deg | stability, every corner | with the above |
 | reference_stability | reference_phase_margin_deg | 45 deg | 64.5 to 65.8 deg | stability, every corner | with the above |
 | startup | settle_us | 2 us | 0.67 to 1.85 us | startup, every corner | about 3 s |
 | logic_reset | unknown_outputs | 0 | 0 | logic, Icarus | about 1 s |
 | driver_gaps (own row) | gap_min_ns | at least 0.2 ns | 0.29 ns at ss_3v0_m20, 3.6 V and 1.08 V; up to 0.35 ns at the other pairings | phase_driver | about 20 s |
-| ramp_restart (own row) | start_error_mv | within 10 mV | 5.2 to 7.6 mV at every corner | ramp | 1.8 to 2.0 min |
+| ramp_restart (own row) | start_error_mv | within 10 mV | 5.2 to 7.6 mV at every corner | ramp | 1.7 to 1.9 min |
 | inl, dnl, model_agreement | | | not built: they need the model | | |
 | logic_bench, logic_slack, logic_route | | | not built: the logic's own bench and flow | | |
 
-The code error compares a whole code with a step that is not whole, so a shift of either crossing by a fraction of a millivolt can move it by up to one LSB; at tt_3v3_27 it was 0.58 LSB in the clean-clone run of b82b69a and 1.25 LSB here. It was positive at every corner in both runs, which points at a systematic part of about +0.5 LSB, listed in `signoff/pending`. The column's LSB is the drop per count across C_int, because the ramp output bends with the comparator's load while the code follows the charge on C_int; the ramp output's own drop is printed beside it (see the note on the ramp's load bend). The power figure is 0.391 mW of vdda, 0.016 mW of column current from the pixel supply and 0.001 mW of vddl in the analog blocks, over 32 counts of a signal read, and 0.111 mW of logic cells at transistor level over 8 counts of a reset read. The trim bench holds the ramp alone and drives its switch lines from sources timed with the phase driver's delays; that reads word 15's drop 0.41 % above the driver's at tt_3v3_27, which is enough to move the word at ff_3v6_m20 (see the note on the trim bench's strobes).
+The code error compares a whole code with a step that is not whole, so it may be up to one LSB where the crossings fall within their counts. The step is the column averaged over the count in which the comparator first decides low, in each read (see the note on the column code error). The code sits about +0.5 LSB above the step at every corner, which costs function_typical its margin at tt_3v3_27; its cause is not found yet. The column's LSB is the drop per count across C_int, because the ramp output bends with the comparator's load while the code follows the charge on C_int; the ramp output's own drop is printed beside it (see the note on the ramp's load bend). The power figure is 0.391 mW of vdda, 0.016 mW of column current from the pixel supply and 0.001 mW of vddl in the analog blocks, over 32 counts of a signal read, and 0.111 mW of logic cells at transistor level over 8 counts of a reset read. The trim bench holds the ramp alone and drives its switch lines from sources timed with the phase driver's delays; that reads word 15's drop 0.41 % above the driver's at tt_3v3_27, which is enough to move the word at ff_3v6_m20 (see the note on the trim bench's strobes).
 
 Every row not met, and every part of the specification not built yet, stands in `signoff/pending` with its reason.
 
