@@ -19,4 +19,15 @@ Read again from the records of the two last clean-clone CI runs (schematic), the
 
 The code counts whole counts, so it may differ from the step by up to one LSB as the two crossings fall within their counts. Every error above is positive, and two exceed one LSB, so about +0.5 LSB more is systematic: the code is high by about half a per cent of the step. At tt_3v3_27 the later run misses the 1.5 LSB of function_typical.
 
-We have not found the cause. One observation from the same records: sampling ramp minus column 6 ns into each count, near the end of compare, the sampled difference crosses zero 4.7 counts before the comparator's first low decision in the reset read and 6.0 counts before it in the signal read (tt_3v3_27, 036f59e). The comparator thus seems to trip about 1.3 mV further below the column in the signal read, 100 mV lower, than in the reset read. A trip that moves with the input level, for example through the input switches' charge, or the offset loop's update landing between the two crossings, would each give such a difference; neither is shown yet.
+We have not found the cause, but the records of the b1db9b5 run (same circuits and numbers as 036f59e) narrow it. Averaged over the count in which the comparator first decides low:
+
+| Corner | ramp - col, reset read (mV) | ramp - col, signal read (mV) | vg, signal minus reset (mV) | Code | Step / LSB | C_int span / LSB |
+|---|---|---|---|---|---|---|
+| tt_3v3_27 | -2.93 | -4.49 | 0.02 | 105 | 103.40 | 105.04 |
+| ss_3v0_85 | -3.28 | -4.63 | 0.13 | 105 | 103.62 | 105.16 |
+| ss_3v0_m20 | -4.20 | -4.70 | -0.02 | 104 | 103.72 | 104.22 |
+| ff_3v6_m20 | -2.23 | -3.03 | 0.11 | 104 | 102.90 | 103.84 |
+
+The code follows the voltage across C_int between the two deciding counts, within the crossings' quantization, and the OTA's input sits at the same level in both, so the LSB and the ramp are not the cause. The comparator decides with the ramp 0.5 to 1.6 mV further below the column in the signal read, with the column about 100 mV lower, so its effective trip moves with the input level by about 1 % of it, which is the systematic part of the code error. The averages hold the switches' kicks on both nodes, so they are not the comparator's own input difference.
+
+The offset bench, with the column held at the two levels of the column bench (1.483 V and 1.383 V, nominal devices, tt_3v3_27, copies of benches/offset.sp run by `signoff sim` in a scratch configuration), trips at 0.3 mV at both, within its 0.2 mV sweep step. Its ramp and column come from 2 kOhm and 10 kOhm sources, while in the column the ramp comes from the integrator and the column from the pixel's follower, so the kicks that the input switches leave on the two nodes at the strobe may depend on the level there and not in the offset bench. The next step is to save the preamp's input nodes around both decisions of the column bench.
