@@ -30,4 +30,13 @@ We have not found the cause, but the records of the b1db9b5 run (same circuits a
 
 The code follows the voltage across C_int between the two deciding counts, within the crossings' quantization, and the OTA's input sits at the same level in both, so the LSB and the ramp are not the cause. The comparator decides with the ramp 0.5 to 1.6 mV further below the column in the signal read, with the column about 100 mV lower, so its effective trip moves with the input level by about 1 % of it, which is the systematic part of the code error. The averages hold the switches' kicks on both nodes, so they are not the comparator's own input difference.
 
-The offset bench, with the column held at the two levels of the column bench (1.483 V and 1.383 V, nominal devices, tt_3v3_27, copies of benches/offset.sp run by `signoff sim` in a scratch configuration), trips at 0.3 mV at both, within its 0.2 mV sweep step. Its ramp and column come from 2 kOhm and 10 kOhm sources, while in the column the ramp comes from the integrator and the column from the pixel's follower, so the kicks that the input switches leave on the two nodes at the strobe may depend on the level there and not in the offset bench. The next step is to save the preamp's input nodes around both decisions of the column bench.
+The offset bench, with the column held at the two levels of the column bench (1.483 V and 1.383 V, nominal devices, tt_3v3_27, copies of benches/offset.sp run by `signoff sim` in a scratch configuration), trips at 0.3 mV at both, within its 0.2 mV sweep step. Its ramp and column come from 2 kOhm and 10 kOhm sources, while in the column the ramp comes from the integrator and the column from the pixel's follower, so the kicks that the input switches leave on the two nodes at the strobe may depend on the level there and not in the offset bench. We then saved the preamp's input nodes in a copy of the column bench at tt_3v3_27 (the same figures again, `signoff sim` of a scratch configuration). Near the end of compare, 6.2 to 6.4 ns into a count, the difference of the preamp's inputs (column side minus ramp side) in the last count that decided high and the first that decided low was:
+
+| Read | Last high count | First low count |
+|---|---|---|
+| reset | 2.33 mV (count 9) | 3.13 mV (count 10) |
+| signal | 3.25 mV (count 114) | 3.90 mV (count 115) |
+
+So the comparator's trip at its own inputs lies between 2.3 and 3.1 mV in the reset read and between 3.3 and 3.9 mV in the signal read: it moves between the reads by 0.1 to 1.6 mV.
+
+Two causes that the offset bench could show did not show there (nominal devices, tt_3v3_27, its stand-in sources, sweeps of 0.2 mV a count): with the column held at 1.483 V and at 1.383 V the trip was 0.3 mV at both, and a sweep downward from 3 mV tripped between 0.6 and 0.4 mV whether or not it followed 100 counts of the ramp falling from 103 mV to 4 mV above the column, as in the signal read. The comparator's recovery after 500 mV of the opposite sign, 0.6 mV in the overdrive bench, is of the same size as the move, but a history like the signal read's did not move the trip in the offset bench. What the column has and the offset bench lacks is the phase driver's real edges and the ramp and column as driven by the integrator and the pixel; the next runs should put those into the offset bench one at a time.
