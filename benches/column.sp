@@ -7,8 +7,9 @@
 * 256-count hold-off ends before count 257, where start is taken.
 .param trstn=400n tcount=20n
 .param trow={416.67n + 257*tcount}
-.param tsig={trow + 96*tcount}
-.param tstop={tsig + 131*tcount}
+* each read opens with a 20-count pre-run
+.param tsig={trow + 116*tcount}
+.param tstop={tsig + 151*tcount}
 .csparam tstop={tstop}
 
 * replicas first, then the column with their packet
@@ -26,6 +27,7 @@ alterparam qpk=$&packet_fc
 alterparam cal=0
 reset
 save col vstart comp_out in_cmp xcol.irun xcol.ihold xcol.rampout xcol.xramp.vg valid vdda vddl
++ xcol.xcmp.outp xcol.xcmp.outn
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 tran 0.25n $&tstop 0 0.5n uic
 rusage trantime traniter tranpoints
@@ -38,7 +40,8 @@ let comp = v(comp_out)
 let cmpin = v(in_cmp)
 let irun = v(xcol.irun)
 let ihold = v(xcol.ihold)
-wrdata column.dat col ramp vg comp cmpin irun ihold valid vdda vddl
+let pre = v(xcol.xcmp.outp) - v(xcol.xcmp.outn)
+wrdata column.dat col ramp vg comp cmpin irun ihold pre valid vdda vddl
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 .endc
 .end

@@ -5,7 +5,8 @@
 // even where rst_n never had an edge, and it is released in step with clk.
 // The SC low-pass and ramp reference strobes are a registered per-count enable ANDed with one phase, each enable
 // changing only while its phase is low. A row is an integrator reset, a 64-count reset read counting down,
-// a second reset, the signal read counting up, and one count of code_valid.
+// a second reset, the signal read counting up, and one count of code_valid. Each read opens with a pre-run of
+// uncounted compares, so the lag of the ramp-side input capacitance settles before counting starts.
 `timescale 1ns/1ps
 
 module column_logic #(
@@ -43,6 +44,7 @@ module column_logic #(
 
     localparam logic [10:0] RESET_COUNTS   = 11'd16;
     localparam logic [10:0] RESET_READ     = 11'd64;
+    localparam logic [10:0] PRE_RUN        = 11'd20;
 
     // reset synchroniser
     logic [1:0] reset_sync;
@@ -106,9 +108,9 @@ module column_logic #(
                     length_next = '0;
                 end
             READ_RST: begin
-                if (comp_out)
+                if (comp_out && length >= PRE_RUN)
                     count_next = count - 12'd1;
-                if (length == RESET_READ - 11'd1) begin
+                if (length == PRE_RUN + RESET_READ - 11'd1) begin
                     state_next      = RESET_2;
                     length_next     = '0;
                     clip_reset_next = comp_out;
@@ -124,9 +126,9 @@ module column_logic #(
                     end
                 end
             READ_SIG: begin
-                if (comp_out)
+                if (comp_out && length >= PRE_RUN)
                     count_next = count + 12'd1;
-                if (length == read_counts - 11'd1) begin
+                if (length == PRE_RUN + read_counts - 11'd1) begin
                     state_next   = DONE;
                     length_next  = '0;
                     clipped_next = clip_reset | comp_out;

@@ -4,7 +4,7 @@
 
 .param trstn=400n tcount=20n
 .param trow={416.67n + 3*tcount}
-.param tsig={trow + 96*tcount}
+.param tsig={trow + 116*tcount}
 .param tstop={tsig + 36*tcount}
 .csparam tstop={tstop}
 

@@ -1,4 +1,4 @@
-// Smoke bench: one row with crossings at counts 12 and 115 of a 128-count signal read.
+// Smoke bench: one row with crossings at counts 12 and 115 of the counted reads, after the 20-count pre-run.
 `timescale 1ns/1ps
 
 module column_logic_tb;
@@ -28,7 +28,7 @@ module column_logic_tb;
         else ramp_counts <= 0;
     end
     always @(posedge ramp_run) if (rst_n) reads <= reads + 1;
-    always @* crossing = (reads <= 1) ? 12 : 115;
+    always @* crossing = (reads <= 1) ? 20 + 12 : 20 + 115;
     always @(posedge ph_rst) comp_out <= ramp_run && (ramp_counts < crossing);
 
     always @(posedge sc_sample) samples++;
