@@ -7,7 +7,8 @@ import numpy as np
 from gencolumn.record import RecordError, intervals, read_wrdata, rising_edges, value_at
 
 CODE_BITS = 12
-COLUMNS = ("col", "ramp", "vg", "comp", "cmpin", "irun", "ihold", "valid", "vdda", "vddl") + tuple(
+PRE_RUN_COUNTS = 20
+COLUMNS = ("col", "ramp", "vg", "comp", "cmpin", "irun", "ihold", "pre", "valid", "vdda", "vddl") + tuple(
     f"code{bit}" for bit in range(CODE_BITS))
 
 
@@ -39,29 +40,65 @@ def check_start(time, ramp, col, start, period):
         raise RecordError(f"ramp below col one count into the read at {start:g}")
 
 
-def column_at_decision(time, col, boundaries, start, end, counts):
+def counted_ends(boundaries, start, end):
+    """Ends of the counted compares of a read, after its pre-run."""
+    ends = [edge for edge in boundaries if start < edge <= end + 1e-12]
+    if len(ends) <= PRE_RUN_COUNTS:
+        raise RecordError(f"read at {start:g} ends within its pre-run")
+    return ends[PRE_RUN_COUNTS - 1:]
+
+
+def column_at_decision(time, col, ends, counts):
     """col averaged over the count whose decision first reads low.
 
-    The comparator's switches kick the ramp by several millivolts within every count, so the
-    ramp dips below the column counts before the comparator decides; the column, which follows
-    the ramp by a few per cent, is read where the conversion really crosses."""
-    ends = [edge for edge in boundaries if start < edge <= end + 1e-12]
-    stop = ends[counts]
-    begin = ends[counts - 1] if counts else start
-    inside = (time >= begin) & (time < stop)
+    The comparator's switches kick the ramp within every count, so the ramp can dip below the
+    column counts before the comparator decides; the column, which follows the ramp by a few
+    per cent, is read where the conversion really crosses. ends[0] is the end of the pre-run."""
+    inside = (time >= ends[counts]) & (time < ends[counts + 1])
     if np.count_nonzero(inside) < 2:
-        raise RecordError(f"no column samples in the deciding count of the read at {start:g}")
+        raise RecordError("no column samples in the deciding count")
     return float(np.mean(col[inside]))
 
 
-def decided_counts(boundaries, time, comp, threshold, start, end):
-    """comp_out as the logic samples it at the end of every count of a read.
+def decided_counts(time, comp, threshold, ends):
+    """comp_out as the logic samples it at the end of every counted compare.
 
     The logic samples on the clk edge a buffer delay before ph_cmp rises, so we read
     comp_out a hundredth of a count ahead of each ph_cmp edge."""
-    ends = [edge for edge in boundaries if start < edge <= end + 1e-12]
-    ahead = 0.01 * float(np.median(np.diff(boundaries)))
-    return [value_at(time, comp, edge - ahead) > threshold for edge in ends]
+    ahead = 0.01 * float(np.median(np.diff(ends)))
+    return [value_at(time, comp, edge - ahead) > threshold for edge in ends[1:]]
+
+
+def trip(time, distance, preamp, compares, crossing):
+    """Ramp minus column at which the preamp's output crosses zero, around a read's decision.
+
+    distance is averaged over the compare phase of the last count that decided high and of
+    the first that decided low, the preamp's output difference is read as the compare phase
+    ends, and the zero is interpolated between the two counts."""
+    points = []
+    for begin, end in compares[crossing:crossing + 2]:
+        inside = (time >= begin) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise RecordError(f"no samples in the compare phase at {begin:g}")
+        points.append((float(np.mean(distance[inside])), value_at(time, preamp, end)))
+    if len(points) < 2:
+        raise RecordError("the read ends at its decision")
+    (high_distance, high_output), (low_distance, low_output) = points
+    if high_output <= low_output or high_distance <= low_distance:
+        raise RecordError("the preamp output does not fall with the ramp at the decision")
+    return high_distance - high_output * (high_distance - low_distance) / (high_output - low_output)
+
+
+def compare_phases(time, compare, threshold, ends):
+    """(start, end) of the compare phase of every counted count."""
+    phases = intervals(time, compare, threshold)
+    found = []
+    for begin, finish in zip(ends[:-1], ends[1:]):
+        inside = [phase for phase in phases if begin - 1e-12 <= phase[0] < finish]
+        if not inside:
+            raise RecordError(f"no compare phase in the count at {begin:g}")
+        found.append(inside[0])
+    return found
 
 
 def counts_before_crossing(samples):
@@ -72,21 +109,27 @@ def counts_before_crossing(samples):
     return samples.index(False)
 
 
-def ramp_lsb(time, ramp, virtual_ground, start, end, period):
-    """Drop per count of the voltage across C_int, fitted over a read after its first two counts.
+def ramp_lsb(time, across, ends):
+    """Drop per count of across, fitted to its mean over each counted count of a read.
 
-    The OTA's input moves with its average load, and the comparator loads it in proportion to
-    the ramp's distance from the column, so the ramp output falls a few per cent slower than the
-    charge on C_int. At a crossing that distance is zero in both reads, so the code follows the
-    charge, and the LSB is taken across the capacitor."""
-    inside = (time >= start + 2 * period) & (time <= end - period)
-    if np.count_nonzero(inside) < 10:
+    across is the voltage across C_int. The OTA's input moves with its average load, and the
+    comparator loads it in proportion to the ramp's distance from the column, so the ramp output
+    falls a few per cent slower than the charge on C_int. At a crossing that distance is zero in
+    both reads, so the code follows the charge, and the LSB is taken across the capacitor. The
+    switches kick the ramp at the same phase of every count, so a mean per count keeps the kicks
+    out of the slope, where a fit to every sample would not."""
+    means = []
+    for begin, end in zip(ends[:-1], ends[1:]):
+        inside = (time >= begin) & (time < end)
+        if np.count_nonzero(inside) < 2:
+            raise RecordError(f"no samples in the count at {begin:g}")
+        means.append(float(np.mean(across[inside])))
+    if len(means) < 10:
         raise RecordError("read too short for a slope")
-    slope = np.polyfit(time[inside], ramp[inside] - virtual_ground[inside], 1)[0]
-    drop = -slope * period
+    drop = -np.polyfit(np.arange(len(means)), means, 1)[0]
     if drop <= 0:
         raise RecordError("the ramp does not fall")
-    return drop
+    return float(drop)
 
 
 def output_code(time, columns, vddl_level):
@@ -121,27 +164,34 @@ def measure(path):
 
     check_start(time, ramp, col, reset_start, period)
     check_start(time, ramp, col, signal_start, period)
-    virtual_ground = columns["vg"]
-    lsb = ramp_lsb(time, ramp, virtual_ground, signal_start, signal_end, period)
-    reset_lsb = ramp_lsb(time, ramp, virtual_ground, reset_start, reset_end, period)
-    output_lsb = ramp_lsb(time, ramp, np.zeros_like(ramp), signal_start, signal_end, period)
-
-    reset_counts = counts_before_crossing(
-        decided_counts(boundaries, time, comp, vddl / 2, reset_start, reset_end))
-    signal_counts = counts_before_crossing(
-        decided_counts(boundaries, time, comp, vddl / 2, signal_start, signal_end))
-    step = (column_at_decision(time, col, boundaries, reset_start, reset_end, reset_counts)
-            - column_at_decision(time, col, boundaries, signal_start, signal_end, signal_counts))
+    across = ramp - columns["vg"]
+    distance = ramp - col
+    crossings, steps, trips, lsbs, output_drops = [], [], [], [], []
+    for start, end in ((reset_start, reset_end), (signal_start, signal_end)):
+        ends = counted_ends(boundaries, start, end)
+        counts = counts_before_crossing(decided_counts(time, comp, vddl / 2, ends))
+        crossings.append(counts)
+        steps.append(column_at_decision(time, col, ends, counts))
+        compares = compare_phases(time, columns["cmpin"], vddl / 2, ends)
+        trips.append(trip(time, distance, columns["pre"], compares, counts - 1))
+        lsbs.append(ramp_lsb(time, across, ends))
+        output_drops.append(ramp_lsb(time, ramp, ends))
+    step = steps[0] - steps[1]
+    reset_lsb, lsb = lsbs
     code = output_code(time, columns, vddl)
     return {
         "code_error_lsb": abs(code - step / lsb),
         "code": code,
-        "reset_crossing": reset_counts,
-        "signal_crossing": signal_counts,
+        "reset_crossing": crossings[0],
+        "signal_crossing": crossings[1],
+        "trip_reset_mv": trips[0] * 1e3,
+        "trip_signal_mv": trips[1] * 1e3,
+        "trip_mv": max(abs(trips[0]), abs(trips[1])) * 1e3,
+        "trip_shift_mv": (trips[1] - trips[0]) * 1e3,
         "column_step_mv": step * 1e3,
         "lsb_mv": lsb * 1e3,
         "reset_lsb_mv": reset_lsb * 1e3,
-        "output_drop_mv": output_lsb * 1e3,
+        "output_drop_mv": output_drops[1] * 1e3,
         "lsb_change_pct": 100 * (lsb / reset_lsb - 1),
         "count_ns": period * 1e9,
     }

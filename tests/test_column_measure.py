@@ -131,3 +131,47 @@ def test_ramp_below_the_column_a_count_in_fails(tmp_path):
     make_record(path, reset_gap_lsb=-0.5, code=0)
     with pytest.raises(RecordError, match="below col"):
         measure(path)
+
+
+def test_trip_is_read_in_each_read_with_its_sign(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, reset_trip=0.4e-3, signal_trip=0.9e-3)
+    figures = measure(path)
+    assert figures["trip_reset_mv"] == pytest.approx(0.4, abs=0.01)
+    assert figures["trip_signal_mv"] == pytest.approx(0.9, abs=0.01)
+    assert figures["trip_mv"] == pytest.approx(0.9, abs=0.01)
+    assert figures["trip_shift_mv"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_worst_trip_is_taken_from_either_read(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, reset_trip=0.9e-3, signal_trip=0.4e-3)
+    figures = measure(path)
+    assert figures["trip_mv"] == pytest.approx(0.9, abs=0.01)
+    assert figures["trip_shift_mv"] == pytest.approx(-0.5, abs=0.01)
+    make_record(path, reset_trip=-0.7e-3, signal_trip=0.2e-3)
+    figures = measure(path)
+    assert figures["trip_reset_mv"] == pytest.approx(-0.7, abs=0.01)
+    assert figures["trip_mv"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_missing_preamp_output_fails(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, drop_columns=("pre",))
+    with pytest.raises(RecordError, match="pre"):
+        measure(path)
+
+
+def test_crossing_in_the_pre_run_fails(tmp_path):
+    # a 10 LSB gap is used up within the 20-count pre-run, so the counted read starts low
+    path = tmp_path / "column.dat"
+    make_record(path, reset_gap_lsb=10, code=0)
+    with pytest.raises(RecordError, match="first count"):
+        measure(path)
+
+
+def test_preamp_output_of_the_wrong_sign_fails(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, preamp_sign=-1.0)
+    with pytest.raises(RecordError, match="does not fall"):
+        measure(path)
