@@ -11,6 +11,8 @@
 .param tsig={trow + 116*tcount}
 .param tstop={tsig + 151*tcount}
 .csparam tstop={tstop}
+.csparam trow={trow}
+.csparam tsig={tsig}
 
 * replicas first, then the column with their packet
 .param cal=1 qpk=1
@@ -27,10 +29,14 @@ alterparam qpk=$&packet_fc
 alterparam cal=0
 reset
 save col vstart comp_out in_cmp xcol.irun xcol.ihold xcol.rampout xcol.xramp.vg valid vdda vddl
-+ xcol.xcmp.outp xcol.xcmp.outn
++ xcol.xcmp.outp xcol.xcmp.outn vvs#branch
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 tran 0.25n $&tstop 0 0.5n uic
 rusage trantime traniter tranpoints
+* charge that a row draws from vstart, from a ramp left 1 V low
+meas tran vstart_charge integ vvs#branch from=$&trow to=$&tsig
+let vstart_charge_pc = vstart_charge * 1e12
+print vstart_charge_pc
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -47,7 +47,8 @@ Sbl col_copy bl_hold bl_s 0 sample
 Cbl bl_hold 0 1p
 .ic v(bl_hold)=1.5
 Bvs vstart_s 0 v=v(bl_hold)+0.025
-Rvs vstart_s vstart 1k
+Rvs vstart_s vstart_i 1k
+Vvs vstart_i vstart 0
 Cvs vstart 0 2p
 
 * references from the chip
