@@ -8,10 +8,9 @@ Vsense idac 0 dc 1.5 ac 1
 Hsense isense 0 Vsense 1
 
 .control
-set wr_singlescale
-set wr_vecnames
-noise v(isense) Vsense dec 20 100 10G
+set num_threads=1
+set filetype=ascii
+noise v(isense) Vsense dec 20 100 10G 1
 setplot noise1
-let density = onoise_spectrum
-wrdata noise_dac.dat density
+write noise_dac.raw
 .endc

@@ -1,13 +1,20 @@
-* preamp alone in compare, inputs from noiseless levels, output at the latch
-Vind cold 0 dc 1.5 ac 1
-Vinr rampd 0 1.5
+* comparator in compare, inputs from noiseless levels, output at the latch
+Vind cold 0 dc 1.485 ac 1
+Vinr rampd 0 1.485
 Xcmp2 vdda vddl 0 cold rampd ib_pre ib_aux vsc hi lo lo hi lo hi lo hi lo hi hi lo comp2 comparator
 
 .control
-set wr_singlescale
-set wr_vecnames
-noise v(xcmp2.outp, xcmp2.outn) Vind dec 20 100 10G
+set num_threads=1
+set filetype=ascii
+noise v(xcmp2.outp, xcmp2.outn) Vind dec 20 100 10G 1
 setplot noise1
-let density = inoise_spectrum
-wrdata noise_preamp.dat density
+write noise_preamp.raw
+
+* Capacitance at the column input in compare, against the input capacitor alone
+* The preamp's inputs share charge with the input capacitors each count, so it sees their ratio of the distance.
+ac lin 1 1Meg 1Meg
+let cport = -imag(i(vind))/(2*pi*1e6)
+let ccap = @c.xcmp2.xsw.xccol.c1[capacitance]
+echo "c_port = $&cport"
+echo "c_input = $&ccap"
 .endc

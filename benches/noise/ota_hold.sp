@@ -1,0 +1,18 @@
+* OTA in unity gain in the hold step, output plate on vstart, comparator on the plate
+* The frozen charge on C_int is the OTA output against the plate when the hold step opens.
+Xota vdda 0 vstart vgo otaout ib_ota ota
+Xint vdda 0 vgo otaout vstart lo hi hi lo lo hi rampo integrator
+Vvcp vcpb 0 {vdd-1.7}
+Xdac vdda vddl 0 vdda vcpb lo lo lo lo lo vgo ramp_dac
+Vcolc colc 0 1.485
+Xcmp1 vdda vddl 0 colc rampo ib_pre ib_aux vsc hi lo lo hi lo hi lo hi lo hi hi lo comp1 comparator
+
+.control
+set num_threads=1
+set filetype=ascii
+noise v(vgo, rampo) Vst dec 20 100 10G 1
+setplot noise1
+write noise_ota_hold.raw
+let cint = @c.xint.xcint.c1[capacitance]
+echo "c_int = $&cint"
+.endc

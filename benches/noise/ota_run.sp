@@ -1,0 +1,21 @@
+* OTA and integrator in the run state near a crossing, loaded by the comparator in compare
+* Run mode has no dc path through C_int, so a 1 GH inductor with a level source sets the
+* output 25 mV below vstart, where a read crosses; it is open at every frequency we weight.
+Xota vdda 0 vstart vgr otar ib_ota ota
+Xint vdda 0 vgr otar vstart lo hi lo hi hi lo rampr integrator
+Vvcp vcpb 0 {vdd-1.7}
+Xdac vdda vddl 0 vdda vcpb lo lo lo lo lo vgr ramp_dac
+Lr otar mr 1G
+Vlr vgr mr 25m
+Vcolc colc 0 1.485
+Xcmp1 vdda vddl 0 colc rampr ib_pre ib_aux vsc hi lo lo hi lo hi lo hi lo hi hi lo comp1 comparator
+
+.control
+set num_threads=1
+set filetype=ascii
+noise v(rampr) Vst dec 20 100 10G 1
+setplot noise1
+write noise_ota_run.raw
+let cramp = @c.xcmp1.xsw.xcramp.c1[capacitance]
+echo "c_ramp = $&cramp"
+.endc
