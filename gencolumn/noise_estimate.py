@@ -278,6 +278,9 @@ def conversion_noise(spectra, times, caps, kelvin, beta, fraction, window=COMPAR
     bare = sampled_difference_variance(freq, spectra["preamp"], between, window)
     shares["preamp_alone"] = bare / fraction ** 2
     shares["preamp_loop"] = bare * (loop_noise_factor(beta) - 1) / fraction ** 2
+    for name, psd in spectra.get("preamp_shares", {}).items():
+        shares[f"preamp_{name}"] = (sampled_difference_variance(freq, psd, between, window)
+                                    * loop_noise_factor(beta) / fraction ** 2)
     parts["preamp"] = shares["preamp_alone"] + shares["preamp_loop"]
     parts["dac"] = sum(integrated_current_variance(freq, spectra["dac"], times[read], caps["c_int"],
                                                    window)
@@ -294,6 +297,9 @@ def conversion_noise(spectra, times, caps, kelvin, beta, fraction, window=COMPAR
 DECKS = ("column", "preamp", "dac", "ota_hold", "ota_run", "loop")
 COLUMN_GROUPS = {"pixel": ("xpix.xsf.", "xpix.xsel."), "sink": ("xsink.",), "sink_bias": ("xbias.",)}
 COLUMN_LEFT_OUT = ("xpix.xrst.", "xpix.xtx.", "xpix.xcfd.", "xcmp3.")
+# the preamp's part by block, input-referred
+PREAMP_GROUPS = {"core": ("xcmp2.xpre.", "xcmp2.xsw."), "aux": ("xcmp2.xaux.", "xcmp2.xsc."),
+                 "latch": ("xcmp2.xlat.",), "bias": ("xbias.",)}
 OTA_HOLD_GROUPS = {"ota": ("xota.", "xbias.")}
 # the hold switches' noise on C_int is its kT/C, counted apart; the DAC is held off
 OTA_HOLD_LEFT_OUT = ("xint.", "xcmp1.", "xdac.")
@@ -313,9 +319,24 @@ def simulate(folder):
     return logs
 
 
+# Each deck prints its operating point first; ngspice finds some of them only through its
+# transient fallback, which can end elsewhere, so a spectrum from another state must fail.
+OPERATING_POINTS = {"col_v": (1.2, 1.8), "sink_gate_v": (0.3, 1.6),
+                    "hold_plate_v": (1.48, 1.54), "hold_vg_v": (1.48, 1.54),
+                    "run_ramp_v": (1.475, 1.495), "preamp_out_mv": (-50, 50)}
+
+
+def check_operating_points(values):
+    for name, (low, high) in OPERATING_POINTS.items():
+        if name not in values:
+            raise RecordError(f"no operating point {name}")
+        if not low <= values[name] <= high:
+            raise RecordError(f"operating point {name} = {values[name]:.4g}, outside {low} to {high}")
+
+
 def read_logs(folder):
     found = {}
-    for part in ("ota_hold", "ota_run", "preamp", "loop"):
+    for part in ("column", "ota_hold", "ota_run", "preamp", "loop"):
         log = Path(folder) / f"noise_{part}.log"
         if not log.is_file():
             raise RecordError(f"{log}: no log")
@@ -333,6 +354,9 @@ def load_spectra(folder):
     preamp = read_noise_raw(folder / "noise_preamp.raw")
     if preamp.inoise is None:
         raise RecordError("the preamp record has no input-referred density")
+    gain = np.divide(preamp.inoise, preamp.output, out=np.zeros_like(preamp.output),
+                     where=preamp.output > 0)
+    preamp_shares = {name: psd * gain for name, psd in group_densities(preamp, PREAMP_GROUPS).items()}
     dac = read_noise_raw(folder / "noise_dac.raw")
     hold = read_noise_raw(folder / "noise_ota_hold.raw")
     run = read_noise_raw(folder / "noise_ota_run.raw")
@@ -344,6 +368,7 @@ def load_spectra(folder):
             "column": sum(shares.values()),
             "column_shares": shares,
             "preamp": preamp.inoise,
+            "preamp_shares": preamp_shares,
             # the ccvs reads 1 V per A
             "dac": dac.output,
             "ota_hold": group_densities(hold, OTA_HOLD_GROUPS, OTA_HOLD_LEFT_OUT)["ota"],
@@ -361,6 +386,7 @@ def main(argv):
         if "--simulate" in argv:
             simulate(folder)
         values = read_logs(folder)
+        check_operating_points(values)
         spectra = load_spectra(folder)
         beta = values["loop_beta"]
         fraction = seen_fraction(values["c_input"], values["c_port"])
@@ -384,6 +410,7 @@ def main(argv):
         return 1
     for name, budget in BUDGETS_UV.items():
         verdict = "within" if worst_parts[name] <= budget else "over"
+        print(f"{name}_worst_uv = {worst_parts[name]:.4g}")
         print(f"# {name}: {worst_parts[name]:.1f} uV, {verdict} its {budget} uV budget")
     print(f"cds_noise_uv = {worst:.4g}")
     return 0

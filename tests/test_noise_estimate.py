@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gencolumn.noise_estimate import (conversion_noise, group_densities,
+from gencolumn.noise_estimate import (OPERATING_POINTS, check_operating_points, conversion_noise, group_densities,
                                       held_and_crossing_variance, integrated_current_variance,
                                       ktc_variance, loop_factor, loop_noise_factor, read_logs,
                                       read_noise_raw, read_times, sampled_difference_variance,
@@ -233,7 +233,7 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_unprinted_figure_fails(tmp_path):
-    for part in ("ota_hold", "ota_run", "preamp", "loop"):
+    for part in ("column", "ota_hold", "ota_run", "preamp", "loop"):
         (tmp_path / f"noise_{part}.log").write_text("c_int = 8e-12\n")
     (tmp_path / "noise_loop.log").write_text("loop_beta = $&beta\n")
     with pytest.raises(RecordError):
@@ -257,3 +257,14 @@ def test_nan_density_fails():
 def test_truncated_spectrum_fails():
     with pytest.raises(RecordError):
         sampled_difference_variance(FREQ[:2], np.ones(2), 1e-6)
+
+
+def test_operating_point_elsewhere_fails():
+    values = {name: (low + high) / 2 for name, (low, high) in OPERATING_POINTS.items()}
+    check_operating_points(values)
+    for name, (low, high) in OPERATING_POINTS.items():
+        for wrong in (low - 0.1 * (high - low) - 1e-3, high + 0.1 * (high - low) + 1e-3):
+            with pytest.raises(RecordError):
+                check_operating_points(dict(values, **{name: wrong}))
+    with pytest.raises(RecordError):
+        check_operating_points({name: value for name, value in values.items() if name != "col_v"})

@@ -5,11 +5,16 @@ Xint vdda 0 vgo otaout vstart lo hi hi lo lo hi rampo integrator
 Vvcp vcpb 0 {vdd-1.7}
 Xdac vdda vddl 0 vdda vcpb lo lo lo lo lo vgo ramp_dac
 Vcolc colc 0 1.485
-Xcmp1 vdda vddl 0 colc rampo ib_pre ib_aux vsc hi lo lo hi lo hi lo hi lo hi hi lo comp1 comparator
+Xcmp1 vdda vddl 0 colc rampo ib_pre ib_aux vsc hi lo noise_comparator
 
 .control
 set num_threads=1
 set filetype=ascii
+op
+let plate_op = v(rampo)
+let vg_op = v(vgo)
+echo "hold_plate_v = $&plate_op"
+echo "hold_vg_v = $&vg_op"
 noise v(vgo, rampo) Vst dec 20 100 10G 1
 setplot noise1
 write noise_ota_hold.raw

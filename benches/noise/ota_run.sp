@@ -8,11 +8,14 @@ Xdac vdda vddl 0 vdda vcpb lo lo lo lo lo vgr ramp_dac
 Lr otar mr 1G
 Vlr vgr mr 25m
 Vcolc colc 0 1.485
-Xcmp1 vdda vddl 0 colc rampr ib_pre ib_aux vsc hi lo lo hi lo hi lo hi lo hi hi lo comp1 comparator
+Xcmp1 vdda vddl 0 colc rampr ib_pre ib_aux vsc hi lo noise_comparator
 
 .control
 set num_threads=1
 set filetype=ascii
+op
+let ramp_op = v(rampr)
+echo "run_ramp_v = $&ramp_op"
 noise v(rampr) Vst dec 20 100 10G 1
 setplot noise1
 write noise_ota_run.raw

@@ -1,11 +1,14 @@
-* comparator in compare, inputs from noiseless levels, output at the latch
+* comparator in compare, inputs from noiseless levels, output at the preamp
 Vind cold 0 dc 1.485 ac 1
 Vinr rampd 0 1.485
-Xcmp2 vdda vddl 0 cold rampd ib_pre ib_aux vsc hi lo lo hi lo hi lo hi lo hi hi lo comp2 comparator
+Xcmp2 vdda vddl 0 cold rampd ib_pre ib_aux vsc hi lo noise_comparator
 
 .control
 set num_threads=1
 set filetype=ascii
+op
+let out_op = (v(xcmp2.outp) - v(xcmp2.outn))*1e3
+echo "preamp_out_mv = $&out_op"
 noise v(xcmp2.outp, xcmp2.outn) Vind dec 20 100 10G 1
 setplot noise1
 write noise_preamp.raw
