@@ -4,7 +4,7 @@
 
 * The reset falls when it does in the column bench. The transfers come after the 5 us
 * window in which the column must hold still.
-.param trst=823.3n tsig=6.1u tfull=7.1u qfull=8f
+.param trst=5316.7n tsig=10.6u tfull=11.6u qfull=8f
 .csparam trst={trst}
 .csparam tsig={tsig}
 .csparam tfull={tfull}
@@ -27,7 +27,7 @@ Cpd pd 0 2f
 
 * calibrated packet, then a large one for the swing
 Vpk pk_s 0 pwl(0 0 {tsig-260n} 0 {tsig-259.8n} 1 {tsig-110n} 1 {tsig-109.8n} 0)
-Xpk qm packet_replicas trst={trst} tcal=1250n
+Xpk qm packet_replicas trst={trst} tcal={trst+426.7n}
 Bpk pd 0 i=v(pk_s)*v(qm)*{1e-15/150n}
 Ifull pd 0 pwl(0 0 {tfull-260n} 0 {tfull-259.8n} {qfull/150n} {tfull-110n} {qfull/150n} {tfull-109.8n} 0)
 
@@ -47,7 +47,7 @@ Xsink col_k ib_sink 0 column_sink
 .control
 set num_threads=1
 save col xpix.fd pd vpsink#branch qm xpk.r1 xpk.s1 xpk.r2 xpk.s2 xpk.col1 ib_sink
-tran 1n 7.7u
+tran 1n 12.2u
 rusage trantime traniter tranpoints
 
 * reset level and drift over 0.2 to 5 us after the reset falls
@@ -92,6 +92,13 @@ let gain = (vpre - vpost)/(fdpre - fdpost)
 let step1 = (r1 - s1)*1e3
 let step2 = (r2 - s2)*1e3
 
+* column settling after the transfer, to within 0.5 mV of its settled level
+let tx_end = tsig - 110n
+let settle_end = tsig + 450n
+let col_error = abs(v(col) - vpost)
+meas tran tsettle when col_error=0.5m cross=last from=$&tx_end to=$&settle_end
+let settle_ns = (tsettle - tx_end)*1e9
+
 * full swing
 meas tran vfull avg v(col) from=$&full0 to=$&full1
 let swing = vreset - vfull
@@ -105,6 +112,7 @@ echo "fd_drift_mv_per_us = $&fd_drift"
 echo "pd_drift_mv_per_us = $&pd_drift"
 echo "ib_sink_drift_mv_per_us = $&ib_drift"
 echo "step_mv = $&step"
+echo "settle_ns = $&settle_ns"
 echo "packet_fc = $&qpk"
 echo "replica_step1_mv = $&step1"
 echo "replica_step2_mv = $&step2"

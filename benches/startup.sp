@@ -9,12 +9,15 @@ Rref vrefs vref 500
 
 Xbias vdda 0 ib_sink ib_pre ib_aux ib_ota ib_ref vcm vsc bias
 
-* diode loads through current probes
-Vp1 ib_sink d1 0
+* the column sink on ib_sink, its column held at the reset level; other outputs into diodes
+* The sink's gate line carries its noise filter, which the 1 uA from the bias must charge.
+Vcol cols 0 pwl(0 0 50n 0 200n 1.5)
+Vp1 cols colk 0
+Rcol colk col 1k
+Xsink col ib_sink 0 column_sink
 Vp2 ib_pre d2 0
 Vp3 ib_aux d3 0
 Vp4 ib_ota d4 0
-Xd1 d1 d1 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xd2 d2 d2 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xd3 d3 d3 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xd4 d4 d4 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -50,19 +53,21 @@ meas tran tcp when ecp=0.01 cross=last
 let settle = (max(max(t1, t5), tcp) - ramp_end)*1e6
 let vcp_us = (tcp - ramp_end)*1e6
 let supply = -isup*1e6
-let iout = i1*1e6
+let sink_ua = i1*1e6
+let sink_us = (t1 - ramp_end)*1e6
 let su_mv = vsu_end*1e3
 if t1 > 0
   if t5 > 0
     if tcp > 0
-      if i1 > 1e-7
+      if i1 > 5e-7
         echo "settle_us = $&settle"
       end
     end
   end
 end
 echo "vcp_settle_us = $&vcp_us"
-echo "iout_ua = $&iout"
+echo "sink_ua = $&sink_ua"
+echo "sink_settle_us = $&sink_us"
 echo "supply_ua = $&supply"
 echo "vcm_v = $&vcm_end"
 echo "vsc_v = $&vsc_end"

@@ -301,10 +301,10 @@ COLUMN_LEFT_OUT = ("xpix.xrst.", "xpix.xtx.", "xpix.xcfd.", "xcmp3.")
 PREAMP_GROUPS = {"core": ("xcmp2.xpre.", "xcmp2.xsw."), "aux": ("xcmp2.xaux.", "xcmp2.xsc."),
                  "latch": ("xcmp2.xlat.",), "bias": ("xbias.",)}
 OTA_HOLD_GROUPS = {"ota": ("xota.", "xbias.")}
-# the hold switches' noise on C_int is its kT/C, counted apart; the DAC is held off
-OTA_HOLD_LEFT_OUT = ("xint.", "xcmp1.", "xdac.")
+# the hold switches' noise on C_int is its kT/C, counted apart
+OTA_HOLD_LEFT_OUT = ("xint.", "xcmp1.")
 OTA_RUN_GROUPS = {"ota": ("xota.", "xbias.", "xint.")}
-OTA_RUN_LEFT_OUT = ("xcmp1.", "xdac.")
+OTA_RUN_LEFT_OUT = ("xcmp1.",)
 
 
 def simulate(folder):

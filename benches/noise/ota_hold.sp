@@ -2,8 +2,8 @@
 * The frozen charge on C_int is the OTA output against the plate when the hold step opens.
 Xota vdda 0 vstart vgo otaout ib_ota ota
 Xint vdda 0 vgo otaout vstart lo hi hi lo lo hi rampo integrator
-Vvcp vcpb 0 {vdd-1.7}
-Xdac vdda vddl 0 vdda vcpb lo lo lo lo lo vgo ramp_dac
+* The DAC is left out: its output puts about 30 fF on vgo, and held off it has no operating
+* point at ss_3v0_85.
 Vcolc colc 0 1.485
 Xcmp1 vdda vddl 0 colc rampo ib_pre ib_aux vsc hi lo noise_comparator
 

@@ -3,8 +3,8 @@
 * output 25 mV below vstart, where a read crosses; it is open at every frequency we weight.
 Xota vdda 0 vstart vgr otar ib_ota ota
 Xint vdda 0 vgr otar vstart lo hi lo hi hi lo rampr integrator
-Vvcp vcpb 0 {vdd-1.7}
-Xdac vdda vddl 0 vdda vcpb lo lo lo lo lo vgr ramp_dac
+* The DAC is left out: its output puts about 30 fF on vgr, and held off it has no operating
+* point at ss_3v0_85.
 Lr otar mr 1G
 Vlr vgr mr 25m
 Vcolc colc 0 1.485
