@@ -125,17 +125,45 @@ def ktc_variance(capacitance, kelvin):
     return BOLTZMANN * kelvin / capacitance
 
 
-def loop_factor(residuals):
-    """Loop factor per update from three offset-phase residuals a whole update apart.
+LOOP_UPDATES = 12
+# The first update starts from the hold reset, so its step is left out.
+LOOP_SETTLED = 1
+# Once settled, the residual wanders by about 0.05 mV from update to update,
+# so only steps above this (mV at the preamp output) give a ratio.
+LOOP_FLOOR_MV = 0.2
+# the deck's level before a measure; a residual this large is a failed measure
+LOOP_FAILED_MV = 1000
 
-    A constant kick per update shifts every residual alike, so only their differences are used.
+
+def loop_residuals(values):
+    """Offset-phase residuals printed by the loop deck, in update order."""
+    residuals = []
+    for update in range(LOOP_UPDATES):
+        name = f"loop_residual_{update}"
+        if name not in values:
+            raise RecordError(f"no {name}")
+        residuals.append(values[name])
+    return residuals
+
+
+def loop_factor(residuals):
+    """Loop factor per update from offset-phase residuals a whole update apart.
+
+    A constant kick per update shifts every residual alike, so we take the ratio of successive
+    steps above the floor. The loop's first updates are slower while the hold and the auxiliary
+    amplifier settle, so the factor is the median of the last three ratios.
     """
-    if len(residuals) != 3 or not all(map(math.isfinite, residuals)):
-        raise RecordError("the loop factor needs three finite residuals")
-    first, second, third = residuals
-    if first == second:
-        raise RecordError("the residual did not move in the first update")
-    beta = 1 - (third - second) / (second - first)
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.shape != (LOOP_UPDATES,):
+        raise RecordError("the loop factor needs a residual for each update")
+    if not np.all(np.isfinite(residuals)) or np.any(np.abs(residuals) >= LOOP_FAILED_MV):
+        raise RecordError("a residual is missing or its measure failed")
+    steps = np.diff(residuals[LOOP_SETTLED:])
+    ratios = [after / before for before, after in zip(steps[:-1], steps[1:])
+              if abs(before) >= LOOP_FLOOR_MV and abs(after) >= LOOP_FLOOR_MV]
+    if len(ratios) < 2:
+        raise RecordError("the residual moves too little to read the loop factor")
+    beta = 1 - float(np.median(ratios[-3:]))
     if not 0 < beta < 2:
         raise RecordError(f"loop factor {beta:.3g} is outside 0 to 2, where the loop settles")
     return beta
@@ -388,7 +416,7 @@ def main(argv):
         values = read_logs(folder)
         check_operating_points(values)
         spectra = load_spectra(folder)
-        beta = values["loop_beta"]
+        beta = loop_factor(loop_residuals(values))
         fraction = seen_fraction(values["c_input"], values["c_port"])
         caps = {"c_int": values["c_int"], "c_col": values["c_input"], "c_ramp": values["c_ramp"]}
         print(f"loop_beta = {beta:.4g}")

@@ -6,7 +6,7 @@ import pytest
 
 from gencolumn.noise_estimate import (OPERATING_POINTS, check_operating_points, conversion_noise, group_densities,
                                       held_and_crossing_variance, integrated_current_variance,
-                                      ktc_variance, loop_factor, loop_noise_factor, read_logs,
+                                      ktc_variance, loop_factor, loop_noise_factor, loop_residuals, read_logs,
                                       read_noise_raw, read_times, sampled_difference_variance,
                                       seen_fraction)
 from gencolumn.record import RecordError
@@ -116,23 +116,67 @@ def test_loop_noise_factor_matches_the_update(beta):
     assert np.var(seen[1000:]) == pytest.approx(loop_noise_factor(beta), rel=0.03)
 
 
+def settling(beta, kick=0.4, offset=-50.0, start=()):
+    """Residuals (mV) of a loop that takes beta of the way per update, after a start-up."""
+    residuals = [kick + offset * (1 - beta) ** step for step in range(12)]
+    for update, value in enumerate(start):
+        residuals[update] = value
+    return residuals
+
+
 @pytest.mark.parametrize("beta", [0.3, 0.75])
 def test_loop_factor_from_residuals(beta):
-    kick, offset = 0.4e-3, -50e-3
-    residuals = [kick + offset * (1 - beta) ** step for step in range(3)]
-    assert loop_factor(residuals) == pytest.approx(beta, rel=1e-9)
-    assert loop_factor([value * -2 for value in residuals]) == pytest.approx(beta, rel=1e-9)
+    assert loop_factor(settling(beta)) == pytest.approx(beta, rel=1e-9)
+    assert loop_factor([value * -2 for value in settling(beta)]) == pytest.approx(beta, rel=1e-9)
+
+
+def test_loop_factor_skips_the_start_up():
+    # the first updates move slowly while the hold settles, then the loop takes 0.3 per update
+    residuals = settling(0.3, start=(-53.0, -48.2, -40.9))
+    assert loop_factor(residuals) == pytest.approx(0.3, rel=1e-9)
+
+
+def test_loop_factor_passes_over_the_settled_wander():
+    # a fast loop is settled after five updates, then wanders by 0.05 mV
+    residuals = settling(0.68)
+    for update in range(6, 12):
+        residuals[update] += 0.05 * (-1) ** update
+    assert loop_factor(residuals) == pytest.approx(0.68, rel=0.02)
+
+
+def test_loop_factor_tells_slow_from_fast():
+    slow, fast = loop_factor(settling(0.2)), loop_factor(settling(0.6))
+    assert slow == pytest.approx(0.2, rel=1e-9) and fast == pytest.approx(0.6, rel=1e-9)
+    assert loop_noise_factor(fast) > loop_noise_factor(slow)
+
+
+def test_loop_factor_reads_every_update_in_order():
+    values = {f"loop_residual_{update}": value for update, value in enumerate(settling(0.3))}
+    assert loop_factor(loop_residuals(values)) == pytest.approx(0.3, rel=1e-9)
+    values.pop("loop_residual_7")
+    with pytest.raises(RecordError):
+        loop_residuals(values)
 
 
 def test_loop_factor_refuses_a_loop_that_does_not_settle():
     with pytest.raises(RecordError):
-        loop_factor([10e-3, 10e-3, 10e-3])
+        loop_factor([10.0] * 12)
     with pytest.raises(RecordError):
-        loop_factor([10e-3, -12e-3, 14e-3])
+        loop_factor([10.0 * (-1.2) ** step for step in range(12)])
     with pytest.raises(RecordError):
-        loop_factor([10e-3, 5e-3])
+        loop_factor(settling(0.3)[:5])
     with pytest.raises(RecordError):
         loop_noise_factor(2.0)
+
+
+def test_loop_factor_refuses_a_failed_measure():
+    residuals = settling(0.3)
+    residuals[9] = 1000.0
+    with pytest.raises(RecordError):
+        loop_factor(residuals)
+    residuals[9] = float("nan")
+    with pytest.raises(RecordError):
+        loop_factor(residuals)
 
 
 def test_seen_fraction():
@@ -235,7 +279,7 @@ def test_missing_log_fails(tmp_path):
 def test_unprinted_figure_fails(tmp_path):
     for part in ("column", "ota_hold", "ota_run", "preamp", "loop"):
         (tmp_path / f"noise_{part}.log").write_text("c_int = 8e-12\n")
-    (tmp_path / "noise_loop.log").write_text("loop_beta = $&beta\n")
+    (tmp_path / "noise_loop.log").write_text("loop_residual_0 = $&residual_mv\n")
     with pytest.raises(RecordError):
         read_logs(tmp_path)
 

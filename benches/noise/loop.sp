@@ -1,5 +1,5 @@
 * offset loop factor: the comparator's blocks as in the comparator level, with a 2 mV offset
-* source in series with one preamp input, released from the hold reset at 200 ns
+* source in series with one preamp input, released from the hold reset at 200 ns and run for 12 updates
 * Compare is on at time 0, so the operating point has a dc path to the preamp inputs.
 Vcp pcmp 0 pulse({vdd} 0 6.392n 0.15n 0.15n 13.433n 20n)
 Vcpb pcmpb 0 pulse(0 {vdd} 6.392n 0.15n 0.15n 13.433n 20n)
@@ -40,19 +40,19 @@ Cl lout 0 5f
 .control
 set num_threads=1
 save loutp loutn lhp lhn
-tran 0.5n 940n
+tran 0.5n 3.83u
 rusage trantime
 let diff = v(loutp) - v(loutn)
-* offset-phase output at the end of counts 14, 30 and 46, before each sample
-meas tran r0 avg diff from=297.5n to=299.3n
-meas tran r1 avg diff from=617.5n to=619.3n
-meas tran r2 avg diff from=937.5n to=939.3n
-let beta = 1 - (r2 - r1)/(r1 - r0)
-let r0_mv = r0*1e3
-echo "loop_residual0_mv = $&r0_mv"
-let r1_mv = r1*1e3
-echo "loop_residual1_mv = $&r1_mv"
-let r2_mv = r2*1e3
-echo "loop_residual2_mv = $&r2_mv"
-echo "loop_beta = $&beta"
+* offset-phase output at the end of counts 14, 30, ..., 190, each before its update
+* A failed measure keeps its old value, so each one starts from a level the estimate refuses.
+let update = 0
+while update < 12
+  let from = 297.5e-9 + update*320e-9
+  let to = from + 1.8e-9
+  let residual = 1
+  meas tran residual avg diff from=$&from to=$&to
+  let residual_mv = residual*1e3
+  echo "loop_residual_$&update = $&residual_mv"
+  let update = update + 1
+end
 .endc
