@@ -21,7 +21,7 @@ The swing is the reset level minus the column after about 9 fC in all. The reset
 
 ## Column sink
 
-The sink is a self-cascode NMOS mirror from the 1 uA on ib_sink. The diode branch and the output share one gate, and each branch is a long bottom device (4 um) in triode under a wide top device (1 um) in saturation, five units in the output. It needs no second bias and keeps the bottom device's drain near 0.2 V, so the output holds 5 uA within 0.6% from col = 0.5 V up at every corner, including ss at -20 C (4.99 uA at 0.7 V). The ib_sink pin sits at 0.83 to 0.97 V.
+The sink is a plain NMOS mirror of long devices from the 1 uA on ib_sink: a 1/10 um diode and five 1/10 um units in the output, with a 12/20 um NMOS capacitor (about 1.2 pF) on the gate line. The long devices give the diode a gm of 4.2 uS, and with the capacitor the gate line has a pole at 0.56 MHz, which keeps most of the bias's noise current off the column (see the note on the column sink's noise). The capacitor is as large as the startup row allows, since the bias's 1 uA charges it. The sink replaced a self-cascode mirror whose gate line carried no filter. From an ideal 1 uA, its output stays within 1% of its value at col = 1.5 V down to 0.57 to 0.58 V at the four corners (dc sweep of the sink alone, schematic). The lowest column level in the pixel bench is 0.54 V, at ss_3v0_m20, where the bias gives 0.8 uA, not the 1 uA of the sweep.
 
 ## Bias
 
