@@ -47,7 +47,7 @@ The largest part that the pixel, the sink and the bias set is the bias core's no
 | core x4 | 4 uA a branch | 101 | 190 | 381 / 426 / 391 / 346 | 2.11 to 2.51 us, missed at every corner |
 | core x9 | 9 uA a branch | 92 | 188 | 377 at tt, other corners not run | not run |
 
-The x4 core draws 5.7 uA more from vdda (a transient of the bias alone into diodes, tt_3v3_27) and its outputs move by about -2.5% (sink 4.91 against 5.04 uA in the startup bench). Its start-up is slower than the start-up branch was sized for, and we did not trace why. Neither attempt is kept. The gain of 11 to 18 uV closes the row only at ff_3v6_m20, the x4 core misses the startup row, and every block's bias current would move.
+The x4 core draws 5.7 uA more from vdda (a transient of the bias alone into diodes, tt_3v3_27) and its outputs move by about -2.5% (sink 4.91 against 5.04 uA in the startup bench). The x4 core itself settles sooner, by about 0.4 us after the ramp, but it no longer overshoots. In the built bias the outputs carry about 3.5 uA for a moment at 0.3 us, which charges the sink's gate line and starts the ramp reference quickly. Without it the sink settles at 1.92 us and the ramp reference's vcp at 2.28 us (startup deck at tt_3v3_27 with vbp, vbn, su, vcp and the output currents saved). Neither attempt is kept. The gain of 11 to 18 uV closes the row only at ff_3v6_m20, the x4 core misses the startup row, and every block's bias current would move.
 
 ## With the preamp and OTA of the later repairs
 
