@@ -14,7 +14,7 @@ Each part is taken for a dark conversion and for a full-scale one, whose signal 
 
 ## Loop factor
 
-The loop deck used to read β from the offset-phase residuals before the first three updates. With a slower loop (hold capacitors of 2.5 pF) those updates are still in the loop's start-up, where the residual moves less in the first update than in the second, and the estimate read β = -0.53 and stopped. The deck now runs 12 updates, and the estimate takes the ratio of successive steps wherever both steps exceed 0.2 mV at the preamp output. β is one minus the median of the last three ratios. Once settled, the residual wanders by about 0.05 mV from update to update, so smaller steps are left out. On this branch's comparator the fast loop (β near 0.68) gives three ratios, and the slow loop gives ten.
+The loop deck used to read β from the offset-phase residuals before the first three updates. With a slower loop (hold capacitors of 2.5 pF) those updates are still in the loop's start-up, where the residual moves less in the first update than in the second, and the estimate read β = -0.53 and stopped. The deck now runs 12 updates, and the estimate takes the ratio of successive steps wherever both steps exceed 0.2 mV at the preamp output. β is one minus the median of the last three ratios. Once settled, the residual wanders by about 0.05 mV from update to update, so smaller steps are left out. The fast loop of this branch's comparator (β near 0.68) gives three ratios, and the slower loop nine.
 
 ## Results
 
