@@ -3,7 +3,7 @@
 * constant-gm core, K = 4
 Xn1 vbn vbn vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA, unit, weak inversion
 Xn2 vbp vbn nr vss sg13_hv_nmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 1 uA, four units
-Xr nr vss vss rppd w=0.5u l=200u b=0 ; 1 uA, about 51 kOhm sets it
+Xr nr vss vss rppd w=0.5u l=200u b=0 ; 1 uA, about 100 kOhm sets it
 Xp3 vbp vbp vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA, long L for supply rejection
 Xp4 vbn vbp vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA, matches p3
 

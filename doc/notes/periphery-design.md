@@ -25,7 +25,7 @@ The sink is a plain NMOS mirror of long devices from the 1 uA on ib_sink: a 1/10
 
 ## Bias
 
-A constant-gm core (K = 4) with a 200 um rppd resistor (about 51 kOhm) sets 1 uA per branch at tt. The outputs are 2/4 um PMOS copies under 2/1 um cascodes, whose gate comes from a 0.27 uA weak PMOS diode. vcm and vsc each come from their own 0.29 uA into two stacked NMOS diodes, filtered by 50 kOhm of rppd and 0.5 pF of cap_cmim.
+A constant-gm core (K = 4) with a 200 um rppd resistor (about 100 kOhm, 0.10 V at 1.01 uA in a transient of the bias alone at tt_3v3_27) sets 1 uA per branch at tt. The outputs are 2/4 um PMOS copies under 2/1 um cascodes, whose gate comes from a 0.27 uA weak PMOS diode. vcm and vsc each come from their own 0.29 uA into two stacked NMOS diodes, filtered by 50 kOhm of rppd and 0.5 pF of cap_cmim.
 
 | Corner | Output (uA) | vdda current (uA) | vcm (V) | settle_us |
 |---|---|---|---|---|
