@@ -1,7 +1,7 @@
 * whole column: reset read and a 128-count read of a 100 mV signal
 .include $ROOT/circuits/column.spice
 .include $ROOT/benches/signal_packet.spice
-.options method=gear reltol=1e-3 xtrtol=7
+.options method=gear reltol=5e-4 xtrtol=7
 
 * rst_n rises at trstn; the synchroniser starts count 0 at 416.7 ns, and the product's
 * 256-count hold-off ends before count 257, where start is taken.

@@ -2,7 +2,7 @@
 
 The first whole-column run, with reltol at 1e-4, took about 350 CPU-s for its first microsecond. The phase driver sets the step count: its shifters, non-overlap gates and output pairs switch some thirty edges of 0.1 to 0.2 ns in every count, and with the logic, bridges and buffers alone the run still took 80,000 iterations a microsecond. Removing the stdcell buffers did not change that.
 
-We run the column benches at reltol 1e-3, which halved the iterations, and set xtrtol to 7, because ngspice otherwise cuts trtol to 1 wherever XSPICE devices are present (the d_cosim logic and its bridges); that took another third off. With the product's 256-count hold-off the column bench then took about 23 CPU-min a corner.
+We run the column benches at reltol 1e-3, which halved the iterations, and set xtrtol to 7, because ngspice otherwise cuts trtol to 1 wherever XSPICE devices are present (the d_cosim logic and its bridges); that took another third off. The column bench itself now runs at 5e-4, which the note on the column bench's tolerance chose; the power bench's column deck keeps 1e-3. With the product's 256-count hold-off the column bench then took about 23 CPU-min a corner.
 
 The 150 MHz clock was an analog pulse source into an adc_bridge. The logic runs in Icarus, so the clock needs no analog net, and its two 0.1 ns edges added about 40 of the 190 time steps of every count. It is now a digital ring in the fixture, a d_nand enabled after 3.3 ns whose output feeds back with a half-period delay. In a schematic run at tt_3v3_27 (`signoff sim`, column bench alone) the column bench went from about 23 to 14.3 CPU-min with the same code (104), crossings (10 and 114), drop per count (0.971 mV) and change between reads (-0.26 %). A first trial of a 1 ns maximum step on top of that showed no saving with the machine busy; see below for a second.
 
