@@ -24,8 +24,24 @@ CENTER_SPAN = (-0.9e-3, 0.9e-3)
 OVERDRIVE = 0.5
 OVERDRIVE_TESTS = (0.25e-3, 0.5e-3, 0.75e-3, 1.0e-3, 1.5e-3, 2.0e-3, 3.0e-3)
 OFFSET_COUNTS = 256
-OFFSET_SWEEP = (-3.0e-3, 0.2e-3)
+# The ramp side lags the sweep by about 4 counts and at first falls from zero, so the sweep starts
+# low enough that, once it rises, the preamp still sees about -2.5 mV.
+OFFSET_SWEEP = (-3.6e-3, 0.2e-3)
+OFFSET_SWEEP_COUNTS = 34
+# held after the sweep until the ramp side has settled, for the fraction that the preamp sees
+OFFSET_HELD = 3.0e-3
+OFFSET_HELD_COUNTS = 20
+# where the source difference is zero and where it is held, both settled
+ZERO_COUNTS = (232, 256)
+HELD_COUNTS = (306, 310)
+# preamp input difference read just before the strobe
+PREAMP_AT = 6.2e-9
+FRACTION_RANGE = (0.3, 1.05)
 UPDATE_EVERY = 16
+# Updates read for the loop factor: the first ones are still in start-up, and the last one
+# samples the preamp while the sweep starts.
+FACTOR_UPDATES = (4, 15)
+FACTOR_FLOOR = 0.02e-3
 # end of the offset phase of the count that shares; in compare the triode gates follow the preamp output
 CORRECTION_AT = 19.5e-9
 # schedule and record must agree this well
@@ -162,7 +178,8 @@ def overdrive_recovery(decided, inputs):
 
 def offset_schedule():
     values = [0.0] * OFFSET_COUNTS
-    values += list(sweep_inputs(*OFFSET_SWEEP, SWEEP_COUNTS))
+    values += list(sweep_inputs(*OFFSET_SWEEP, OFFSET_SWEEP_COUNTS))
+    values += [OFFSET_HELD] * OFFSET_HELD_COUNTS
     return np.array(values)
 
 
@@ -171,6 +188,51 @@ def corrections(record, updates):
     time = record["time"]
     moments = [UPDATE_EVERY * number * COUNT + CORRECTION_AT for number in range(1, updates + 1)]
     return sample(time, record["corr"], moments)
+
+
+def preamp_inputs(record, count):
+    """Ramp-side minus column-side preamp input just before the strobe of counts 0 .. count-1."""
+    return sample(record["time"], record["pin"], np.arange(count) * COUNT + PREAMP_AT)
+
+
+def input_fraction(pin):
+    """Share of the source difference that the preamp sees, from the settled zero and held levels."""
+    zero = np.mean(pin[ZERO_COUNTS[0]:ZERO_COUNTS[1]])
+    held = np.mean(pin[HELD_COUNTS[0]:HELD_COUNTS[1]])
+    fraction = (held - zero) / OFFSET_HELD
+    if not FRACTION_RANGE[0] <= fraction <= FRACTION_RANGE[1]:
+        raise RecordError(f"the preamp sees {fraction:.3f} of the source difference")
+    return fraction, zero
+
+
+def loop_factor(values):
+    """Share of the remaining correction taken per update, from the ratio of successive steps."""
+    steps = np.diff(np.asarray(values[FACTOR_UPDATES[0] - 1:FACTOR_UPDATES[1]], dtype=float))
+    ratios = [after / before for before, after in zip(steps[:-1], steps[1:]) if abs(before) >= FACTOR_FLOOR]
+    if len(ratios) < 3:
+        raise RecordError("the corrections move too little to read the loop factor")
+    return 1.0 - float(np.median(ratios))
+
+
+def offset_figures(record, decided, inputs):
+    """Trip referred to the sources, through the preamp's inputs, so that the ramp side's lag drops out."""
+    first = OFFSET_COUNTS
+    last = first + OFFSET_SWEEP_COUNTS
+    pin = preamp_inputs(record, len(inputs))
+    fraction, zero = input_fraction(pin)
+    # from the lowest point on, where the preamp's input rises with the sweep
+    first += int(np.argmin(pin[first:last]))
+    seen = (pin[first:last] - zero) / fraction
+    trip = trip_point(seen, decided[first:last])
+    figures = {"offset_mv": abs(trip) * 1e3, "trip_mv": trip * 1e3,
+               "sweep_trip_mv": trip_point(inputs[first:last], decided[first:last]) * 1e3,
+               "input_fraction": fraction}
+    values = corrections(record, OFFSET_COUNTS // UPDATE_EVERY)
+    figures["loop_factor"] = loop_factor(values)
+    for number, value in enumerate(values, start=1):
+        figures[f"correction_{number}"] = value * 1e3
+    figures["column_level_v"] = float(sample(record["time"], record["lvl"], [first * COUNT])[0])
+    return figures
 
 
 def run(bench, folder):
@@ -182,7 +244,7 @@ def run(bench, folder):
         schedule = offset_schedule()
     else:
         raise RecordError(f"unknown bench {bench}")
-    required = ("comp", "vddl", "inp") + (("corr",) if bench == "offset" else ())
+    required = ("comp", "vddl", "inp") + (("corr", "pin", "lvl") if bench == "offset" else ())
     record = read_wrdata(Path(folder) / "decisions.txt", required)
     decided, inputs = decisions(record, 0, len(schedule))
     check_schedule(inputs, schedule)
@@ -196,11 +258,7 @@ def run(bench, folder):
         figures["trip_mv"] = trip * 1e3
         figures["recovery_mv"] = worst * 1e3
     else:
-        first = OFFSET_COUNTS
-        trip = trip_point(inputs[first:], decided[first:])
-        figures["offset_mv"] = abs(trip) * 1e3
-        for number, value in enumerate(corrections(record, OFFSET_COUNTS // UPDATE_EVERY), start=1):
-            figures[f"correction_{number}"] = value * 1e3
+        figures = offset_figures(record, decided, inputs)
     return figures
 
 

@@ -13,7 +13,7 @@ def ideal(schedule, trip):
     return schedule > trip
 
 
-def write_record(folder, inputs, decided, corr=None):
+def write_record(folder, inputs, decided, corr=None, pin=None):
     """A record with each count's input and comp_out held over the whole count."""
     rows = []
     for number, (value, high) in enumerate(zip(inputs, decided)):
@@ -22,8 +22,10 @@ def write_record(folder, inputs, decided, corr=None):
             row = [time, 1.2 if high else 0.0, 1.2, value]
             if corr is not None:
                 row.append(corr(time))
+            if pin is not None:
+                row += [pin[number], 1.48]
             rows.append(row)
-    names = "time comp vddl inp" + (" corr" if corr is not None else "")
+    names = "time comp vddl inp" + (" corr" if corr is not None else "") + (" pin lvl" if pin is not None else "")
     text = names + "\n" + "\n".join(" ".join(f"{field:.9e}" for field in row) for row in rows)
     (Path(folder) / "decisions.txt").write_text(text + "\n")
 
@@ -132,19 +134,74 @@ def test_recovery_fails_when_the_largest_test_is_wrong():
         measure.recovery(tests, 0.0)
 
 
-def test_offset_run_from_a_record(tmp_path):
-    schedule = measure.offset_schedule()
-    decided = ideal(schedule, -1.1e-3)
+def lagged(schedule, counts):
+    """The source difference through a first-order lag of this many counts, as the ramp side's RC."""
+    out = np.zeros(len(schedule))
+    for number in range(1, len(schedule)):
+        out[number] = out[number - 1] + (schedule[number] - out[number - 1]) / counts
+    return out
 
+
+def geometric(beta, start=-8e-3, final=0.5e-3):
+    """Aux amp output that closes beta of its distance to final at each update."""
     def corr(time):
-        updates = np.floor((time - 1e-9) / (measure.UPDATE_EVERY * measure.COUNT))
-        return 1e-3 * max(updates, 0)
+        updates = max(np.floor((time - 1e-9) / (measure.UPDATE_EVERY * measure.COUNT)), 0)
+        return final + (start - final) * (1 - beta) ** updates
+    return corr
 
-    write_record(tmp_path, schedule, decided, corr)
+
+def offset_record(folder, trip, fraction=0.8, zero=0.2e-3, lag=4.0, beta=0.3):
+    """A comparator that trips where its preamp sees trip times fraction, behind a lagging ramp side."""
+    schedule = measure.offset_schedule()
+    seen = lagged(schedule, lag)
+    write_record(folder, schedule, seen > trip, geometric(beta), zero + fraction * seen)
+
+
+@pytest.mark.parametrize("trip", [-1.1e-3, 0.7e-3])
+def test_offset_run_from_a_record(tmp_path, trip):
+    offset_record(tmp_path, trip)
     figures = measure.run("offset", tmp_path)
-    assert figures["offset_mv"] == pytest.approx(1.1, abs=0.11)
-    assert figures["correction_1"] == pytest.approx(1.0, abs=0.05)
-    assert figures["correction_16"] == pytest.approx(16.0, abs=0.05)
+    assert figures["trip_mv"] == pytest.approx(trip * 1e3, abs=0.11)
+    assert figures["offset_mv"] == pytest.approx(abs(trip) * 1e3, abs=0.11)
+    assert figures["input_fraction"] == pytest.approx(0.8, rel=0.01)
+    # read against the sources, the lag of 4 counts of 0.2 mV would add about 0.6 mV
+    assert figures["sweep_trip_mv"] - figures["trip_mv"] > 0.4
+    assert figures["loop_factor"] == pytest.approx(0.3, abs=0.005)
+    assert figures["correction_16"] == pytest.approx(0.5 - 8.5 * 0.7 ** 16, abs=0.005)
+    assert figures["column_level_v"] == pytest.approx(1.48)
+
+
+@pytest.mark.parametrize("fraction", [0.5, 0.95])
+def test_fraction_is_read_from_the_levels(tmp_path, fraction):
+    offset_record(tmp_path, 0.3e-3, fraction=fraction)
+    figures = measure.run("offset", tmp_path)
+    assert figures["input_fraction"] == pytest.approx(fraction, rel=0.01)
+    assert figures["trip_mv"] == pytest.approx(0.3, abs=0.11)
+
+
+@pytest.mark.parametrize("beta", [0.3, 0.5])
+def test_loop_factor(beta):
+    values = [geometric(beta)(number * measure.UPDATE_EVERY * measure.COUNT + measure.CORRECTION_AT)
+              for number in range(1, 17)]
+    assert measure.loop_factor(values) == pytest.approx(beta, abs=0.005)
+
+
+def test_corrections_that_do_not_move_fail():
+    with pytest.raises(RecordError, match="loop factor"):
+        measure.loop_factor([1e-3] * 16)
+
+
+def test_preamp_input_of_the_wrong_sign_fails(tmp_path):
+    offset_record(tmp_path, 0.3e-3, fraction=-0.8)
+    with pytest.raises(RecordError, match="sees"):
+        measure.run("offset", tmp_path)
+
+
+def test_offset_record_without_preamp_input_fails(tmp_path):
+    schedule = measure.offset_schedule()
+    write_record(tmp_path, schedule, ideal(schedule, 0.3e-3), geometric(0.3))
+    with pytest.raises(RecordError, match="no column"):
+        measure.run("offset", tmp_path)
 
 
 def test_overdrive_run_from_a_record(tmp_path):
@@ -170,7 +227,7 @@ def test_missing_record_fails(tmp_path):
 
 def test_truncated_record_fails(tmp_path):
     schedule = measure.offset_schedule()
-    write_record(tmp_path, schedule[:200], ideal(schedule[:200], 0.0), lambda time: 0.0)
+    write_record(tmp_path, schedule[:200], ideal(schedule[:200], 0.0), geometric(0.3), 0.8 * schedule[:200])
     with pytest.raises(RecordError):
         measure.run("offset", tmp_path)
 
