@@ -40,10 +40,12 @@ R11 phr hrst 500
 R12 phrb hrst_b 500
 
 * column and integrator output stand-ins
+* The ramp side comes through 200 ohm, so that the 5 pF input capacitor takes each count's input within the
+* reset phase; through 2 kohm it kept a third of the last count's, and a 500 mV overdrive swamped the next test.
 Vc cols 0 pwl(0 0 100n {vcol})
 Rc cols col 10k
 Cc col 0 1.5p
-Rr rs ramp 2k
+Rr rs ramp 200
 Cr ramp 0 0.1p
 
 * bias
