@@ -4,7 +4,7 @@ The offset row runs 8 mismatch samples at four corners, each 287 counts from a s
 
 ## Where the steps go
 
-We histogrammed the accepted time points of sample 1 at tt_3v3_27 against the phase of the count (`python3 scripts/offset_steps.py build/base_tt/spec/offset/tt_3v3_27_sample_1/decisions.txt`, from the run `signoff sim signoff/gencolumn.toml offset --corner tt_3v3_27 -j 2 --out build/base_tt`). Each window starts 0.1 ns before its edge and runs to the next one:
+We histogrammed the accepted time points of sample 1 at tt_3v3_27 against the phase of the count (the first of the commands at the end of this note, on build/base_tt/spec/offset/tt_3v3_27_sample_1/decisions.txt, from the run `signoff sim signoff/gencolumn.toml offset --corner tt_3v3_27 -j 2 --out build/base_tt`). Each window starts 0.1 ns before its edge and runs to the next one:
 
 | Window | From, ns | To, ns | Accepted steps a count, the deck | With chgtol=1e-13 |
 |---|---|---|---|---|
@@ -21,7 +21,7 @@ Every count costs about the same. Counts 0 to 4, during the 100 ns supply ramp, 
 
 ## Trials
 
-We ran samples 1 and 2 at tt_3v3_27 with one change at a time (`scripts/offset_trial.sh NAME DECK --corner tt_3v3_27 --samples 2`, where DECK is benches/offset.sp with the change, tabulated by `python3 scripts/offset_table.py build/trial/NAME`). The figures are sample 1's; sample 2's are within 2 %. A rejected step is a time point that is not in the record.
+We ran samples 1 and 2 at tt_3v3_27 with one change at a time (the trial run at the end of this note with `--corner tt_3v3_27 --samples 2`, where DECK is benches/offset.sp with the change, and each sample's log and record read as there). The figures are sample 1's; sample 2's are within 2 %. A rejected step is a time point that is not in the record.
 
 | Deck change | Time points | Rejected | Iterations | CPU-s, machine busy | Trips of samples 1 and 2 |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Looser Newton tolerances (vntol and abstol ten times larger) saved under 3 %, si
 
 ## The charge floor
 
-ngspice allows each charge a truncation error of reltol times the larger of the charge and chgtol. The switches hold less than 10 fC, so chgtol sets their floor, and at reltol 1e-4 the default chgtol of 1e-14 makes it 1e-18 C. chgtol=1e-13 puts the floor back at the 1e-17 C of ngspice's default tolerances and halves the steps in every window of the count. It is the only change we found that reaches 1 CPU-min, but it does not hold up over CI's eight samples at tt_3v3_27. We ran chgtol=1e-13 in benches/offset.sp through `signoff sim signoff/gencolumn.toml offset --corner tt_3v3_27 -j 2 --out build/chg_tt`, and the other decks through `scripts/offset_trial.sh NAME DECK --corner tt_3v3_27`, which runs all eight:
+ngspice allows each charge a truncation error of reltol times the larger of the charge and chgtol. The switches hold less than 10 fC, so chgtol sets their floor, and at reltol 1e-4 the default chgtol of 1e-14 makes it 1e-18 C. chgtol=1e-13 puts the floor back at the 1e-17 C of ngspice's default tolerances and halves the steps in every window of the count. It is the only change we found that reaches 1 CPU-min, but it does not hold up over CI's eight samples at tt_3v3_27. We ran chgtol=1e-13 in benches/offset.sp through `signoff sim signoff/gencolumn.toml offset --corner tt_3v3_27 -j 2 --out build/chg_tt`, and the other decks through the trial run with `--corner tt_3v3_27`, which runs all eight:
 
 | Deck | Iterations of a finished run | Samples that stopped | Trips moved, of those that ran |
 |---|---|---|---|
@@ -57,7 +57,7 @@ Every stop was "timestep too small, trouble with node cmp". We reran sample 7 fr
 
 All three stops came 7.90 to 7.99 ns into a count, while the latch, enabled at 6.79 ns, was still leaving its metastable point. In sample 7, la and lb sat together near 1.45 V, and their difference then grew 4.8 times in 167 ps and 5.4 times in the next 188 ps, a time constant τ of about 110 ps. Gear-2 puts 3C/2h on the diagonal for a capacitor, so for a mode that grows with time constant τ the Newton matrix becomes singular at a step of 1.5τ, here about 165 ps, and the steps before the stop were 167, 188 and 138 ps. Near that step the Newton update is very large, and we take the NaN to come from a PSP device evaluated there. Once the solution holds a NaN, no smaller step recovers.
 
-The two samples that stopped, 2 and 7, are the two whose decisions at zero input change from count to count in the deck's run (34 and 145 ones in the 224 settling counts from count 32). Their latch gets the least overdrive. After a 0 decision comp_out falls as late as 9.45 and 9.73 ns into the count, only sample 6 (5 ones) comes close with 9.51 ns, and the others fall by 9.32 ns. Over those regenerations, from 7.4 ns to the fall of comp_out, the deck's steps have a median of 56 to 78 ps and a largest of 125 to 139 ps at tt_3v3_27. With chgtol=1e-13 the median in samples 2 and 7 is 155 to 160 ps and the largest 205 to 219 ps, which straddles 1.5τ. The deck itself keeps less than 20 % margin there. These figures come from `python3 scripts/offset_steps.py RECORD --latch`, with `--last 80` for the run that stopped.
+The two samples that stopped, 2 and 7, are the two whose decisions at zero input change from count to count in the deck's run (34 and 145 ones in the 224 settling counts from count 32). Their latch gets the least overdrive. After a 0 decision comp_out falls as late as 9.45 and 9.73 ns into the count, only sample 6 (5 ones) comes close with 9.51 ns, and the others fall by 9.32 ns. Over those regenerations, from 7.4 ns to the fall of comp_out, the deck's steps have a median of 56 to 78 ps and a largest of 125 to 139 ps at tt_3v3_27. With chgtol=1e-13 the median in samples 2 and 7 is 155 to 160 ps and the largest 205 to 219 ps, which straddles 1.5τ. The deck itself keeps less than 20 % margin there. These figures come from the steps between 7.4 ns and the fall of comp_out in each count with a 0 decision, read from the record.
 
 Samples 3 and 7 moved by one sweep step, +0.2 mV, in both decks that ran all eight, and in the same direction as the looser tolerances in the earlier trials. Coarser steps smear the input kick at the start of compare and raise the trip by a fraction of a step, so samples close to a step boundary cross it. The deck's own trips there are settled: with a tighter floor, chgtol=3e-15, samples 3 and 7 keep +0.7 and -0.1 mV (384,848 and 392,070 iterations). We ran those two by hand, from copies of their run folders in build/base_tt with the .options line changed, in build/conv (`ngspice -b run.sp`, then `SIGNOFF_DIR=. python3 -m gencolumn.comparator_measure offset`).
 
@@ -86,3 +86,39 @@ We first ran samples of the second seed set (`--seed 2`) at ff_3v6_m20, with sam
 ## Where this leaves the bench
 
 The deck stays as it was, at about 281,000 iterations and 1.5 CPU-min a run alone, over the plan's 1.25. One CPU-min needs about a third fewer iterations. The steps are set by the truncation error of small charges at the phase edges and in the latch, and every change that saves more than a few percent lets them grow. Larger steps then either raise the trips of the samples next to a step boundary (3 and 7 with CI's seeds) or bring a step near 1.5 times the regeneration time constant of a latch that starts metastable, where a NaN stops the run. The 2 ns limit and the 3 kohm sources together save 8.5 % of the iterations, and they too moved samples 3 and 7. Iterations cost the same in any of these decks, because loading the PSP devices takes nearly all of the time.
+
+## Commands of the study
+
+The runner and the step tables were study tools and are no longer in the repository; these are their commands. A trial deck runs through a configuration of its own in build/trial, a copy of signoff/gencolumn.toml's library with one bench:
+
+```
+mkdir -p build/trial
+cat > build/trial/NAME.toml <<TOML
+include = "signoff/gencolumn.limits.toml"
+name = "trial-NAME"
+[library]
+cells = ["pixel", "column_sink", "bias", "phase_driver", "ramp_reference", "ramp_dac", "ota",
+         "integrator", "input_switches", "preamp", "sc_lowpass", "aux_amp", "latch"]
+schematic = "circuits/{cell}.spice"
+[[bench]]
+name = "offset"
+deck = "DECK"
+post = "python3 -m gencolumn.comparator_measure offset"
+TOML
+signoff sim build/trial/NAME.toml offset -j 2 --out build/trial/NAME --corner tt_3v3_27
+grep -H "Transient analysis time\|Transient iterations\|Transient timepoints" build/trial/NAME/spec/offset/*/run.log
+```
+
+Rejected steps are the time points in the log less the rows of decisions.txt. The steps a count in each window of the table above are the record's time points folded onto the count:
+
+```
+python3 - RECORD <<'PY'
+import sys, numpy as np
+from gencolumn.record import read_wrdata
+time = read_wrdata(sys.argv[1])["time"]
+time = time[(time >= 32 * 20e-9) & (time < 256 * 20e-9)]
+phase = np.mod(time - 0.025e-9, 20e-9) + 0.025e-9
+edges = [0.025, 6.292, 6.692, 7.9, 12.959, 13.358, 19.625, 20.025]
+print(np.histogram(phase * 1e9, bins=edges)[0] / 224)
+PY
+```
