@@ -12,8 +12,8 @@ Xa3 trp hn atail vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=
 * The cross-coupled pair cancels part of the diode conductance and so raises the differential gain, while the common mode stays set by the diodes.
 Xa4 trp trp vdda vdda sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long L, low gm diode
 Xa5 trn trn vdda vdda sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to a4
-Xa6 trp trn vdda vdda sg13_hv_pmos w=0.8u l=4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.8 of the diode, gain near 17
-Xa7 trn trp vdda vdda sg13_hv_pmos w=0.8u l=4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.8 of the diode, gain near 17
+Xa6 trp trn vdda vdda sg13_hv_pmos w=0.9u l=4u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u ; 0.9 of the diode, gain near 35
+Xa7 trn trp vdda vdda sg13_hv_pmos w=0.9u l=4u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u ; 0.9 of the diode, gain near 35
 
 * wire est.
 Cwtp trp vss 3f

@@ -2,7 +2,7 @@
 .subckt sc_lowpass vdda vss outp outn hp hn vsc smp shr shr_b hrst hrst_b
 * flying sample capacitor
 * Its two plates never see a fixed level after the hold reset, so only the output difference is carried to the hold capacitors.
-Xcs sa sb cap_cmim w=4.5u l=4.5u ; alpha near 0.04 with 0.5 pF differential hold
+Xcs sa sb cap_cmim w=2u l=2u ; about 6 fF, with the plates' own 3 fF a share near 0.004 of the 1.25 pF differential hold
 
 * sample, offset phase of every sixteenth count
 Xsma outp smp sa vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; outputs near 1 V, nmos is enough
@@ -15,11 +15,11 @@ Xshb sb shr hn vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u
 Xshbp sb shr_b hn vdda sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matched
 
 * hold capacitors
-Xchp hp vss cap_cmim w=25.8u l=25.8u ; 1 pF each
-Xchn hn vss cap_cmim w=25.8u l=25.8u ; 1 pF each
+Xchp hp vss cap_cmim w=40.8u l=40.8u ; 2.5 pF each, loop factor near 0.3 per update
+Xchn hn vss cap_cmim w=40.8u l=40.8u ; 2.5 pF each
 
 * reset to vsc while hrst is high
-Xrhp hp hrst vsc vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static, size for 2 pF in 100 ns
+Xrhp hp hrst vsc vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static, size for 5 pF in 100 ns
 Xrhpp hp hrst_b vsc vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pmos half
 Xrhn hn hrst vsc vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched
 Xrhnp hn hrst_b vsc vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched
