@@ -1,8 +1,8 @@
 * preamp
 .subckt preamp vdda vss ip in outp outn senp senn trp trn ib_pre cmp rst_b off
 * bias
-Xb0 ib_pre ib_pre vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; ib_pre diode, also output common-mode reference
-Xb1 vbp ib_pre vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 uA to pmos diode
+Xb0 ib_pre ib_pre vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA, diode near 1.0 V, also output common-mode reference
+Xb1 vbp ib_pre vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA to pmos diode, twice b0
 Xbp vbp vbp vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pmos unit, 2 uA
 
 * input pair and tail
@@ -11,9 +11,10 @@ Xm1 outp ip tail vdda sg13_hv_pmos w=40u l=0.45u ng=4 as=11.2p ad=7.6p ps=46u pd
 Xm2 outn in tail vdda sg13_hv_pmos w=40u l=0.45u ng=4 as=11.2p ad=7.6p ps=46u pd=42u ; matched to m1
 
 * loads and triode auxiliary input
-Xm3 outp vcmfb vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 3x cmfb diode, small gate area for the cmfb pole
-Xm4 outn vcmfb vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matched to m3
-Xm11 outp trp vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; triode, a few uA at 2.1 V gate
+* The outputs sit near 1.0 V, so the loads run at about 0.5 V overdrive: low gm for their current, and low noise.
+Xm3 outp vcmfb vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 8 uA, gm near 30 uS; 3x cmfb diode, small gate for the cmfb pole
+Xm4 outn vcmfb vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matched to m3
+Xm11 outp trp vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; triode, 4 to 12 uA at 1.8 to 2.5 V gate
 Xm12 outn trn vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matched to m11
 
 * common-mode feedback
@@ -22,7 +23,7 @@ Xtc ctail vbp vdda vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u 
 Xm5 vcmfb ib_pre ctail vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; reference side, twice m6
 Xm6 vss senp ctail vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; senses outp, small load
 Xm7 vss senn ctail vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; senses outn
-Xcm vcmfb vcmfb vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cmfb diode, drives the load gates
+Xcm vcmfb vcmfb vss vss sg13_hv_nmos w=0.3u l=1.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 4 uA, cmfb diode, drives the load gates
 
 * diode/switch pair
 Xd1 outp g1 outn vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small, adds little load
