@@ -41,7 +41,8 @@ UPDATE_EVERY = 16
 # Updates read for the loop factor: the first ones are still in start-up, and the last one
 # samples the preamp while the sweep starts.
 FACTOR_UPDATES = (4, 15)
-FACTOR_FLOOR = 0.02e-3
+# In the runs the ratios of successive steps hold to a few percent down to steps of about 2 uV.
+FACTOR_FLOOR = 2e-6
 # end of the offset phase of the count that shares; in compare the triode gates follow the preamp output
 CORRECTION_AT = 19.5e-9
 # schedule and record must agree this well
