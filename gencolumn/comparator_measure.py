@@ -36,7 +36,13 @@ ZERO_COUNTS = (232, 256)
 HELD_COUNTS = (306, 310)
 # preamp input difference read just before the strobe
 PREAMP_AT = 6.2e-9
-FRACTION_RANGE = (0.3, 1.05)
+# a passive divider: the preamp cannot see more than the source difference
+FRACTION_RANGE = (0.3, 1.0)
+# The zero is only a zero if the column stands still against the held ramp source. A bench pixel whose
+# floating diffusion droops moves the column by 0.28 mV over the zero window (ss_3v0_m20, three of CI's
+# samples), which this limit, a quarter of the sweep step, rejects.
+ZERO_DRIFT = 0.05e-3
+ZERO_EDGE_COUNTS = 6
 UPDATE_EVERY = 16
 # Updates read for the loop factor: the first ones are still in start-up, and the last one
 # samples the preamp while the sweep starts.
@@ -198,7 +204,11 @@ def preamp_inputs(record, count):
 
 def input_fraction(pin):
     """Share of the source difference that the preamp sees, from the settled zero and held levels."""
-    zero = np.mean(pin[ZERO_COUNTS[0]:ZERO_COUNTS[1]])
+    window = pin[ZERO_COUNTS[0]:ZERO_COUNTS[1]]
+    drift = np.mean(window[-ZERO_EDGE_COUNTS:]) - np.mean(window[:ZERO_EDGE_COUNTS])
+    if abs(drift) > ZERO_DRIFT:
+        raise RecordError(f"the preamp's input drifts by {drift * 1e3:.3f} mV while the sources are equal")
+    zero = np.mean(window)
     held = np.mean(pin[HELD_COUNTS[0]:HELD_COUNTS[1]])
     fraction = (held - zero) / OFFSET_HELD
     if not FRACTION_RANGE[0] <= fraction <= FRACTION_RANGE[1]:

@@ -191,6 +191,32 @@ def test_corrections_that_do_not_move_fail():
         measure.loop_factor([1e-3] * 16)
 
 
+@pytest.mark.parametrize("fraction", [1.03, 1.2])
+def test_fraction_above_one_fails(tmp_path, fraction):
+    offset_record(tmp_path, 0.3e-3, fraction=fraction)
+    with pytest.raises(RecordError, match="sees"):
+        measure.run("offset", tmp_path)
+
+
+@pytest.mark.parametrize("rate", [12e-6, -12e-6])
+def test_drifting_zero_fails(tmp_path, rate):
+    """A column that walks away from the held ramp source by 12 uV a count, as seen at ss_3v0_m20."""
+    schedule = measure.offset_schedule()
+    seen = lagged(schedule, 4.0)
+    pin = 0.2e-3 + 0.8 * seen + rate * np.maximum(np.arange(len(schedule)) - 190, 0)
+    write_record(tmp_path, schedule, seen > 0.3e-3, geometric(0.3), pin)
+    with pytest.raises(RecordError, match="drifts"):
+        measure.run("offset", tmp_path)
+
+
+def test_small_drift_passes(tmp_path):
+    schedule = measure.offset_schedule()
+    seen = lagged(schedule, 4.0)
+    pin = 0.2e-3 + 0.8 * seen + 1e-6 * np.maximum(np.arange(len(schedule)) - 190, 0)
+    write_record(tmp_path, schedule, seen > 0.3e-3, geometric(0.3), pin)
+    assert measure.run("offset", tmp_path)["trip_mv"] == pytest.approx(0.3, abs=0.11)
+
+
 def test_preamp_input_of_the_wrong_sign_fails(tmp_path):
     offset_record(tmp_path, 0.3e-3, fraction=-0.8)
     with pytest.raises(RecordError, match="sees"):

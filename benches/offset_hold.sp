@@ -1,92 +1,0 @@
-* comparator offset after power-up, hold nodes started by .ic
-.include $ROOT/circuits/comparator.spice
-.options method=gear reltol=1e-4
-.param hold=0
-.func cnt(t) = floor(t/2e-8)
-* input moves to the next count's value 8 ns into a count, in the reset phase, over 0.2 ns
-.func blend(t) = min(max((t - 2e-8*floor(t/2e-8) - 8e-9)/2e-10, 0), 1)
-* zero, the sweep, then +3 mV held for five of the ramp side's time constants
-.func step(n) = n < 256 ? 0 : (n < 290 ? -3.6e-3 + 2e-4*(n - 256) : 3e-3)
-* supplies ramp from 0
-Vdd vdda 0 pwl(0 0 100n {vdd})
-Vdl vddl 0 pwl(0 0 100n {vddl})
-Vsc vscs 0 pwl(0 0 100n 1.6)
-* phases, 20 ns count, 0.4 ns gaps, 0.15 ns edges
-Vcmp pcmp 0 pulse(0 {vdd} 0.125n 0.15n 0.15n 6.117n 20n)
-Vcmpb pcmpb 0 pulse({vdd} 0 0.125n 0.15n 0.15n 6.117n 20n)
-Vrst prst 0 pulse(0 {vdd} 6.7917n 0.15n 0.15n 6.117n 20n)
-Vrstb prstb 0 pulse({vdd} 0 6.7917n 0.15n 0.15n 6.117n 20n)
-Voff poff 0 pulse(0 {vdd} 13.4583n 0.15n 0.15n 6.117n 20n)
-Voffb poffb 0 pulse({vdd} 0 13.4583n 0.15n 0.15n 6.117n 20n)
-Vsmp psmp 0 pulse(0 {vdd} 313.4583n 0.15n 0.15n 6.117n 320n)
-Vsmpb psmpb 0 pulse({vdd} 0 313.4583n 0.15n 0.15n 6.117n 320n)
-Vshr pshr 0 pulse(0 {vdd} 320.125n 0.15n 0.15n 6.117n 320n)
-Vshrb pshrb 0 pulse({vdd} 0 320.125n 0.15n 0.15n 6.117n 320n)
-Vhr phr 0 pwl(0 {vdd} 200n {vdd} 200.15n 0)
-Vhrb phrb 0 pwl(0 0 200n 0 200.15n {vdd})
-R1 pcmp cmp 500
-R2 pcmpb cmp_b 500
-R3 prst rst 500
-R4 prstb rst_b 500
-R5 poff off 500
-R6 poffb off_b 500
-R7 psmp smp 500
-R8 psmpb smp_b 500
-R9 pshr shr 500
-R10 pshrb shr_b 500
-R11 phr hrst 500
-R12 phrb hrst_b 500
-
-* column: bench pixel at its reset level, its sink, and the line
-* Row lines and reset drain come from bench levels that do not follow vdda, as in the column bench.
-Vpixs vpixs 0 pwl(0 0 100n 3.3)
-Rpix vpixs vpix 50
-Vsel sel_s 0 pwl(0 0 100n 3.3)
-Rsel sel_s sel 1k
-Vpxr pxr_s 0 pwl(0 0 100n 3.3 240n 3.3 240.2n 0)
-Rpxr pxr_s pxr 1k
-Vtx tx_s 0 pwl(0 0 100n 3.3 150n 3.3 150.2n 0)
-Rtx tx_s tx 1k
-Cpd pd 0 2f
-Xpix col pd pxr tx sel vpix 0 pixel
-Isink vdda ib_sink 1u
-Xsink col ib_sink 0 column_sink
-* the pixel holds 1 pF of the line
-Cline col 0 1.5p
-
-* the column's own level, tracked through about five counts and held from count 190 on
-Ecl col_copy 0 col 0 1
-Vtr tr_s 0 pwl(0 0 300n 0 300.1n 1 3800n 1 3800.1n 0)
-Str col_copy lvl tr_s 0 track
-.model track sw vt=0.5 vh=0.1 ron=10k roff=1e12
-Clvl lvl 0 10p
-.ic v(lvl)=1.45
-
-* integrator output: the OTA's closed-loop output, 1/gm for gm near 60 uS
-Br rs 0 v=v(lvl) + step(cnt(time)) + (step(cnt(time) + 1) - step(cnt(time)))*blend(time)
-Rr rs ramp 16.7k
-
-* bias
-Ipre vdda ib_pre 1u
-Iaux vdda ib_aux 1u
-Rsc vscs vsc 10k
-
-Xc vdda vddl 0 col ramp ib_pre ib_aux vsc cmp cmp_b rst rst_b off off_b smp smp_b shr shr_b hrst hrst_b comp_out comparator
-* hold nodes start at 0 V or at vdda
-.ic v(xc.hp)={hold} v(xc.hn)={hold}
-* logic input
-Cl comp_out 0 5f
-.control
-save v(comp_out) v(vddl) v(rs) v(lvl) v(xc.trp) v(xc.trn) v(xc.ip) v(xc.in)
-tran 0.5n 6200n
-let comp = v(comp_out)
-let vddl = v(vddl)
-let inp = v(rs) - v(lvl)
-let corr = v(xc.trp) - v(xc.trn)
-let pin = v(xc.in) - v(xc.ip)
-let lvl = v(lvl)
-set wr_singlescale
-set wr_vecnames
-wrdata decisions.txt comp vddl inp corr pin lvl
-.endc
-.end
