@@ -10,6 +10,6 @@ The comparator is not at fault: in the column the ramp side never moves by more 
 |---|---|---|---|
 | circuits of 0485d72 | 2 kohm | fails (largest test wrong) | |
 | circuits of 0485d72 | 200 ohm | 0.55 | |
-| this branch | 200 ohm | see the note on the offset margin | see the note on the offset margin |
+| this branch, through signoff | 200 ohm | 0.45 | 0.1 (the smallest step tried) |
 
-The first two rows are scratch runs of the benches in /tmp with the kit's tt models, one thread each.
+The first two rows are scratch runs of the benches in /tmp with the kit's tt models, one thread each. The third is `signoff sim signoff/gencolumn.toml resolution overdrive --corner tt_3v3_27`, which puts the trip at -0.03 mV (resolution) and -0.05 mV (overdrive); the other corners are in the comparator's design note.

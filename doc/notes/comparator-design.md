@@ -10,7 +10,7 @@ The comparator decides once per 20 ns count whether the ramp is above the column
 | reset (rst) | inputs shorted | switches, short the outputs | pairs enabled, regenerate; result passed to da | |
 | offset (off) | inputs shorted | off, outputs free | core equalized; da holds the result | sample the output difference when smp is high |
 
-In the offset phase the preamp integrates its own offset for one slot. Every sixteenth count the flying capacitor (about 25 fF) takes that output difference and, in the next compare, shares it with the two 1 pF hold capacitors. Because neither plate of the flying capacitor is tied to a fixed level after the hold reset, only the difference is carried, and the hold common mode stays at vsc, where hrst put it. The aux amp (an NMOS pair with diode loads, partly cancelled by a cross-coupled pair) turns the held difference into the gate voltages of the triode transistors m11 and m12, which take a few uA from the outputs. A positive output difference raises trp and pulls outp down, so the loop is negative feedback.
+In the offset phase the preamp integrates its own offset for one slot. Every sixteenth count the flying capacitor (about 6 fF, 9 fF with its plates' own) takes that output difference and, in the next compare, shares it with the two 2.5 pF hold capacitors. Because neither plate of the flying capacitor is tied to a fixed level after the hold reset, only the difference is carried, and the hold common mode stays where hrst left it. In the offset bench that is 1.47 V at tt_3v3_27, 0.13 V short of vsc, because the 2.5 pF capacitors are still charging when hrst falls 100 ns after the supply ramp; it then sinks by about 11 mV over the run. The aux amp (an NMOS pair with diode loads, partly cancelled by a cross-coupled pair) turns the held difference into the gate voltages of the triode transistors m11 and m12, which take a few uA from the outputs. A positive output difference raises trp and pulls outp down, so the loop is negative feedback.
 
 The result is valid from the end of the reset phase through the offset phase, as the logic samples comp_out at the end of the count. comp_out is high in compare, while da is cleared, and must not be sampled there.
 
@@ -47,30 +47,24 @@ The preamp's CMFB sense gates have their own pins (senp, senn) so that the stabi
 |---|---|---|
 | benches/resolution.sp | step_mv | supplies ramped from 0 in 100 ns, 112 counts for the loop, a 0.05 mV sweep finds the trip point, then pairs of counts at centre plus and minus step/2 for steps of 1.0 to 0.1 mV; a step passes when every pair centred within step/4 of the trip decides right, and so did every larger step |
 | benches/overdrive.sp | recovery_mv | supplies ramped from 0 as above, 112 counts and a 0.1 mV sweep, then counts of -500 mV then +x, and +500 mV then -x, for x from 0.25 to 3 mV; the worse sign's smallest x above which every test decides right |
-| benches/offset.sp | offset_mv, correction_1 to correction_16 | supplies ramped from 0 in 100 ns, 256 counts, then a 0.2 mV sweep over plus and minus 3 mV; the correction is trp minus trn at the end of the offset phase of each share count |
-| benches/offset_hold.sp | offset_mv | as offset.sp with the hold nodes started by .ic at the parameter hold (0 V or vdda) |
+| benches/offset.sp | offset_mv, loop_factor, correction_1 to correction_16 | supplies ramped from 0 in 100 ns, the column from the bench pixel and sink, the ramp through 16.7 kohm at the column's level, 256 counts at zero, a 0.2 mV sweep from -3.6 mV and 20 counts at +3 mV; the trip is read at the preamp's inputs and referred to the sources through the fraction that the preamp sees; the correction is trp minus trn at the end of the offset phase of each share count |
 | benches/cmfb_loop.sp | cmfb_phase_margin_deg | the preamp in compare with its loads, the common-mode loop opened at senp and senn in ac |
 
 The figures are worked out by gencolumn/comparator_measure.py from the decisions that each deck writes, which checks the applied inputs against its own copy of the schedule.
 
 ## Results
 
-Schematic with estimated wire loads, from `signoff sim signoff/gencolumn.toml BENCH`. Resolution and overdrive are at tt_3v3_27; the offset runs are at all four corners with CI's seed set and with `--seed 2`:
+Schematic with estimated wire loads, from `signoff sim signoff/gencolumn.toml BENCH --corner NAME` on this branch's circuits:
 
 | Bench | Figure | Value | Limit | CPU time |
 |---|---|---|---|---|
-| resolution | step_mv | 0.1 (the smallest step tried), trip at +0.375 mV | at most 0.5, stretch 0.3 | 213 s |
-| overdrive | recovery_mv | 0.6, trip at +0.35 mV | at most 1.0 | 80 s |
-| offset, CI's 8 samples a corner | offset_mv | 0.1 to 1.3 (tt 1.1, ss_3v0_85 1.3, ss_3v0_m20 0.9, ff_3v6_m20 1.3) | at most 2 | 94 to 165 s a sample |
-| offset, second seed set | offset_mv | 0.1 to 0.9 | at most 2 | |
-| cmfb_loop | cmfb_phase_margin_deg | 64 at 137 MHz | at least 45 | a few seconds |
+RESOD_ROWS
+| offset, CI's 8 samples a corner | offset_mv | 0.50 at tt_3v3_27, 0.82 at ss_3v0_85, 0.37 at ss_3v0_m20 with 3 samples not readable, 0.85 at ff_3v6_m20 | at most 2 | 1.43 to 1.74 CPU-min a sample |
+| offset, second seed set (`--seed 2`) | offset_mv | 0.50 at tt_3v3_27, 1.22 at ss_3v0_85, 0.62 at ss_3v0_m20 with 2 samples not readable, 0.85 at ff_3v6_m20 | at most 2 | |
+| cmfb_loop | cmfb_phase_margin_deg | 53 at 182 MHz at tt_3v3_27, 55 to 59 at the other corners | at least 45 | a few seconds |
 
-The resolution bench, now 465 counts, is over its plan of 2 CPU-min. The CPU times of the offset bench moved with the other simulations on the machine; the note on the offset bench's run time compares the decks by their steps. At tt, ss_3v0_85 and ss_3v0_m20 the second seed set was run with a trapezoidal deck, which gave the same trips as the bench's deck in all eight samples at ff_3v6_m20 but stopped in one sample at ss_3v0_m20; that sample gives 0.1 mV with the bench's deck. The trips sit about 0.4 mV above zero without mismatch, as the note on that shift explains.
+The offset figures, the loop's settling and the bench's column drift at ss_3v0_m20 are in the note on the offset margin, and the preamp's noise floor in the note on that floor. The resolution and overdrive benches still take the column side from 10 kohm and 1.5 pF at 1.2 V and the ramp side through 200 ohm (see the note on the ramp side of those benches). The offset bench finds the trip with a 0.2 mV sweep, so each offset is good to 0.1 mV.
 
-The offset bench finds the trip with a 0.2 mV sweep, so each offset is good to 0.1 mV. Its corrections settle within five updates in every sample, about 75% of the way in the first update.
+Without mismatch the offset bench with the real sides puts the trip at -0.10 to -0.25 mV over the corners. The +0.4 mV that the note on the trip shift describes was read with the earlier stand-ins. The resolution and overdrive benches, whose ramp side now comes through 200 ohm, put it within 0.05 mV of zero at tt_3v3_27. In the column a shift is the same in both reads, so CDS removes it.
 
-At tt_3v3_27 without mismatch the trip point sits at about +0.4 mV. It comes from the series switches' kick at the start of compare, which the column's 1.5 pF and 10 kohm and the ramp's 0.1 pF and 2 kohm take up differently, and not from a dc shift of col, which is only about 0.1 mV at the strobe. In the column it is the same in both reads, so CDS removes it.
-
-At ss_3v0_85, ss_3v0_m20 and ff_3v6_m20 (no mismatch), with the earlier sweep that stopped at 0.3 mV and an operating point at the start, resolution gave 0.3 mV and overdrive recovery 0.6 mV, and the CMFB margin was 59, 76 and 75 degrees. The input common-mode range of 0.7 to 1.6 V and the crossings have not been run yet.
-
-With the hold nodes started by .ic at 0 V and at vdda (benches/offset_hold.sp, hold = 0 and 3.3) the offset at tt_3v3_27 was 0.3 mV in both runs, and the corrections were the same to 0.1 uV from the first update, because the hold reset while hrst is high sets both nodes to vsc before the loop starts.
+The input common-mode range of 0.7 to 1.6 V and the crossings have not been run yet. An earlier deck that started the hold nodes at 0 V and at vdda by .ic, on the circuits with 1 pF hold capacitors, gave the same offset and corrections as the plain deck. With 2.5 pF the hold reset no longer finishes (see Operation), and that case has not been run again. The deck initialised nodes inside the comparator and is no longer kept.
