@@ -58,7 +58,8 @@ Schematic with estimated wire loads, from `signoff sim signoff/gencolumn.toml BE
 
 | Bench | Figure | Value | Limit | CPU time |
 |---|---|---|---|---|
-RESOD_ROWS
+| resolution | step_mv | 0.1 (the smallest step tried) at all four corners, trip -0.03 to -0.08 mV | at most 0.5, stretch 0.3 | 103 to 126 s of transient time |
+| overdrive | recovery_mv | 0.45 at all four corners, trip -0.05 mV | at most 1.0 | 36 to 45 s of transient time |
 | offset, CI's 8 samples a corner | offset_mv | 0.50 at tt_3v3_27, 0.82 at ss_3v0_85, 0.37 at ss_3v0_m20 with 3 samples not readable, 0.85 at ff_3v6_m20 | at most 2 | 1.43 to 1.74 CPU-min a sample |
 | offset, second seed set (`--seed 2`) | offset_mv | 0.50 at tt_3v3_27, 1.22 at ss_3v0_85, 0.62 at ss_3v0_m20 with 2 samples not readable, 0.85 at ff_3v6_m20 | at most 2 | |
 | cmfb_loop | cmfb_phase_margin_deg | 53 at 182 MHz at tt_3v3_27, 55 to 59 at the other corners | at least 45 | a few seconds |
