@@ -25,7 +25,7 @@ The plan allows 1.25 CPU-min a sample. The loop factor of sample 1 at tt_3v3_27 
 
 At ss_3v0_85 the loop takes only 0.20 to 0.23 of the remaining error per update, and the corrections of samples 2 and 5 must move about 190 and 330 mV. Their last update still moves trp minus trn by 1.9 and 2.5 mV. We ran sample 5 from its own deck with the zero input held for 512 counts instead of 256 (the mismatch draw is the same, and so are its first 16 corrections). Its correction settles 8.4 mV further on, and its trip falls from +0.82 to +0.43 mV, about 0.05 mV per mV of correction. So half of the worst offset at the slow hot corner is a loop that has not settled by count 256.
 
-At ss_3v0_m20 the offset bench itself fails in samples 2, 5 and 8. Their bench pixel's floating diffusion droops by about 19 uV a count after its reset (2.387 V at count 100, 2.384 V at count 255 in sample 2, whose inner nodes we saved), and the column follows it at about 16 uV a count. The ramp source's copy of the column level is held from count 190 on, so the column falls 0.5 to 1 mV below it during the zero window and goes on falling through the sweep. The measure then read a fraction of 1.03, more than a passive divider can give, and referred the trip to a moving zero (0.35, 0.36 and 0.80 mV, against 0.30, 0.30 and 0.90 mV read against the sources). The measure now fails a run whose preamp input drifts by more than 0.05 mV over the zero window, a quarter of the sweep step, or whose fraction is above 1, so the offset row fails at ss_3v0_m20 until the bench is mended. Over the runs at the other corners the zero window drifts by at most 12 uV. We have not found the cause of the droop. It shows at ss_3v0_m20 only, in three of CI's samples and two of the second set, and the same pixel drives the column. A level copy that tracks the column through the whole run, with a constant lag, would not see it, but we have not run one.
+At ss_3v0_m20 the offset bench itself fails in samples 2, 5 and 8. Their bench pixel's floating diffusion droops by about 19 uV a count after its reset (2.387 V at count 100, 2.384 V at count 255 in sample 2, whose inner nodes we saved), and the column follows it at about 16 uV a count. The ramp source's copy of the column level is held from count 190 on, so the column falls 0.5 to 1 mV below it during the zero window and goes on falling through the sweep. The measure then read a fraction of 1.03, more than a passive divider can give, and referred the trip to a moving zero (0.35, 0.36 and 0.80 mV, against 0.30, 0.30 and 0.90 mV read against the sources). The measure now fails a run whose preamp input drifts by more than 0.05 mV over the zero window, a quarter of the sweep step, or whose fraction is above 1, so the offset row fails at ss_3v0_m20 until the bench is mended. Over the runs at the other corners the zero window drifts by at most 12 uV. We have not found the cause of the droop. It shows at ss_3v0_m20 only, in three of CI's samples and two of the second set, and the same pixel drives the column. We ran a scratch copy of the deck whose level copy tracks the column through the whole run, through a configuration of our own, at ss_3v0_m20 with CI's seeds. None of its runs drifts, and all eight give 0.08 to 0.30 mV. But the ramp source then follows the column's response to the ramp, the preamp reads a fraction of 0.81 instead of 0.77, so such a bench gives offsets about 6 % low. At tt_3v3_27 the same deck reads a fraction of 0.83 instead of 0.78 and offsets of 0.17 to 0.58 mV, each trip within 0.15 mV of the deck's. Keeping the pixel in reset through the run would hold the column still without that error, at a level a little off its released reset level; it has not been run.
 
 ## Second seed set
 
