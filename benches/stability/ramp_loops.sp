@@ -39,7 +39,7 @@ Xi1 vdda 0 b1 out1 vstart lo hi lo hi hi lo ramp1 integrator
 Xd1 vdda vddl 0 vdda vcpb lo lo lo lo lo b1 ramp_dac
 Ld1 out1 m1 1G
 Vd1 b1 m1 0.1
-Xl1 ramp1 colref hi lo vdda 0 ramp_load
+Xl1 ramp1 colref hi lo lo hi lo hi vdda 0 ramp_load
 
 * run mode, output at 0.55 V
 Io2 vdda ib2 1u
@@ -51,7 +51,7 @@ Xi2 vdda 0 b2 out2 vstart lo hi lo hi hi lo ramp2 integrator
 Xd2 vdda vddl 0 vdda vcpb lo lo lo lo lo b2 ramp_dac
 Ld2 out2 m2 1G
 Vd2 b2 m2 1.05
-Xl2 ramp2 colref hi lo vdda 0 ramp_load
+Xl2 ramp2 colref hi lo lo hi lo hi vdda 0 ramp_load
 
 * reset, C_int shorted, unity gain
 Io3 vdda ib3 1u
@@ -61,7 +61,7 @@ Cb3 a3 inj3 1
 Vi3 inj3 0 dc 0 ac 1
 Xi3 vdda 0 b3 out3 vstart hi lo lo hi lo hi ramp3 integrator
 Xd3 vdda vddl 0 vdda vcpb lo lo lo lo lo b3 ramp_dac
-Xl3 ramp3 colref hi lo vdda 0 ramp_load
+Xl3 ramp3 colref hi lo lo hi lo hi vdda 0 ramp_load
 
 * reset, plate held at vstart, unity gain
 Io4 vdda ib4 1u
@@ -71,7 +71,7 @@ Cb4 a4 inj4 1
 Vi4 inj4 0 dc 0 ac 1
 Xi4 vdda 0 b4 out4 vstart lo hi hi lo lo hi ramp4 integrator
 Xd4 vdda vddl 0 vdda vcpb lo lo lo lo lo b4 ramp_dac
-Xl4 ramp4 colref hi lo vdda 0 ramp_load
+Xl4 ramp4 colref hi lo lo hi lo hi vdda 0 ramp_load
 
 * reference loop between refa pulses, loaded by the DAC gates
 * The switched capacitor draws its average current, set here by a DC sink.
@@ -112,28 +112,36 @@ let p4 = 180/pi*cph(lg4)
 let pr = 180/pi*cph(lgr)
 meas ac f1 WHEN m1=0 FALL=1
 meas ac f2 WHEN m2=0 FALL=1
-meas ac f3 WHEN m3=0 FALL=1
 meas ac f4 WHEN m4=0 FALL=1
 meas ac fr WHEN mr=0 FALL=1
 meas ac ph1 FIND p1 AT=f1
 meas ac ph2 FIND p2 AT=f2
-meas ac ph3 FIND p3 AT=f3
 meas ac ph4 FIND p4 AT=f4
 meas ac phr FIND pr AT=fr
 meas ac dc1 FIND m1 AT=1k
 meas ac dc2 FIND m2 AT=1k
 let pm1 = 180 + ph1
 let pm2 = 180 + ph2
-let pm3 = 180 + ph3
 let pm4 = 180 + ph4
 let pmr = 180 + phr
-print f1 pm1 f2 pm2 f3 pm3 f4 pm4 fr pmr dc1 dc2
+* In the short step vstart holds the output plate through the switches, and the OTA's
+* unity-gain loop is loaded by their resistance. Its gain may then stay below 0 dB, and it
+* has a margin only where it crosses.
+meas ac m3max MAX m3
+print f1 pm1 f2 pm2 f4 pm4 fr pmr dc1 dc2 m3max
+echo "short_loop_peak_db = $&m3max"
 let pm_ota = pm1
 if pm2 < pm_ota
   let pm_ota = pm2
 end
-if pm3 < pm_ota
-  let pm_ota = pm3
+if m3max > 0
+  meas ac f3 WHEN m3=0 FALL=1
+  meas ac ph3 FIND p3 AT=f3
+  let pm3 = 180 + ph3
+  print f3 pm3
+  if pm3 < pm_ota
+    let pm_ota = pm3
+  end
 end
 if pm4 < pm_ota
   let pm_ota = pm4
