@@ -149,8 +149,9 @@ let drop_match_pct = 100*(drop_signal/drop_reset - 1)
 let drop_early_pct = 100*(drop_early/drop_reset - 1)
 
 * lag of the ramp behind its line after the release: the line through counts 28 and 76 of
-* the reset read, each lag read at the same place in the reference period and the count
-let tl = $&tr + 19n
+* the signal read, each lag read at the same place in the reference period and the count;
+* the signal read, where the reference has settled, so that its drift is not read as lag
+let tl = $&tr2 + 19n
 let t4 = tl + 4*20n
 meas tran v4 FIND v(rampout) AT=$&t4
 let t12 = tl + 12*20n

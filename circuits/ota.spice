@@ -11,13 +11,13 @@ XMb3 ncb pb vdda vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMncb ncb ncb vss vss sg13_hv_nmos w=0.5u l=11u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; low W/L for sink headroom
 
 * input pair
-XMt tail ib_ota vss vss sg13_hv_nmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 4 uA tail
+XMt tail ib_ota vss vss sg13_hv_nmos w=14u l=2u ng=7 as=4.76p ad=4.76p ps=28.7u pd=28.7u ; 7 uA tail, gm for a 4-count lag into 5 pF at ss
 XM1 f1 inp tail vss sg13_hv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; weak inversion, gm for 25 MHz
 XM2 f2 inn tail vss sg13_hv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; matched to XM1
 
 * folding sources and cascodes
-XMp1 f1 pb vdda vdda sg13_hv_pmos w=12u l=2u ng=3 as=4.08p ad=4.08p ps=24.7u pd=24.7u ; 6 uA, drive for the comparator kick
-XMp2 f2 pb vdda vdda sg13_hv_pmos w=12u l=2u ng=3 as=4.08p ad=4.08p ps=24.7u pd=24.7u ; 6 uA, drive for the comparator kick
+XMp1 f1 pb vdda vdda sg13_hv_pmos w=14u l=2u ng=7 as=4.76p ad=4.76p ps=28.7u pd=28.7u ; 7 uA, carries the whole tail in slew
+XMp2 f2 pb vdda vdda sg13_hv_pmos w=14u l=2u ng=7 as=4.76p ad=4.76p ps=28.7u pd=28.7u ; 7 uA, carries the whole tail in slew
 XMpc1 o1 pcb f1 vdda sg13_hv_pmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; short L, fold pole high
 XMpc2 out pcb f2 vdda sg13_hv_pmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; short L, fold pole high
 
