@@ -18,10 +18,10 @@ XM1 d1 vref ta vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ;
 XM2 ao x_sense ta vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to XM1
 XM3 d1 d1 vdda vdda sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; load diode
 XM4 ao d1 vdda vdda sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; load mirror
-* Half of Cc to vdda starts ao near half the supply, 0.3 to 0.5 V below its level, so the
-* 1 uA tail need not slew it up from 0 V.
-XCcu ao vdda cap_cmim w=22.4u l=22.4u ; 0.75 pF
-XCcd ao vss cap_cmim w=22.4u l=22.4u ; 0.75 pF
+* With 0.6 of Cc to vdda, ao starts within 0.4 V of its level (0.58 to 0.74 vdda), so the
+* 1 uA tail need not slew it far and the follower conducts from the first count.
+XCcu ao vdda cap_cmim w=24.5u l=24.5u ; 0.9 pF
+XCcd ao vss cap_cmim w=20u l=20u ; 0.6 pF
 
 * follower from node X into the reference side
 XMs dr ao x vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm sets the X pole
@@ -57,7 +57,10 @@ XMpd vss k dr vdda sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u 
 XRf vgr vgp vss rppd w=0.5u l=36u b=0 ; 19 k, 0.2 us with the DAC gates
 
 * node X and the switched capacitor
-XCx x vss cap_cmim w=44.7u l=44.7u ; 3 pF, 20 mV dip, X pole above the loop
+* A third of C_x to vdda starts X at 1.0 to 1.2 V. Charged from 0 V, X drew 3.6 pC
+* from dr through the follower, and the gate line overshot by 40 to 250 mV.
+XCxu x vdda cap_cmim w=25.8u l=25.8u ; 1 pF
+XCxd x vss cap_cmim w=36.5u l=36.5u ; 2 pF, 20 mV dip, X pole above the loop
 XCref cr vss cap_cmim w=6.54u l=6.54u ; C_ref, 390 nA at word 15
 XSa x refa cr vss sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.9u pd=1.9u ; charge from X in refa
 XSad x refa_b x vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.3u pd=1.3u ; half-size dummy
