@@ -14,7 +14,7 @@ We changed the reference as follows (see also the note on the loop topology).
 - A PMOS source follower of 8 uA drives the gate line from the reference side's cascoded drain dr, which integrates on 8 pF. The gate line now follows the gate loop at about 0.3 MHz.
 - The DAC gates hang on the driven line through 19 kΩ of rppd, with no DC current in it, and the 2.4 pF gate filter is gone.
 - vcp comes from two stacked PMOS diodes at 1 uA, of moderate W/L, and has 0.4 pF to vdda and 0.6 pF to vss, so it starts near 0.4 vdda and has a low impedance. Its old diode was also slow to recover from the integrator's reset, which kicks it through the DAC cascodes.
-- Half of the loop amplifier's 1.5 pF goes to vdda, so ao starts near half the supply. X has 3 pF, so the first loop crosses higher with the same margin.
+- Part of the loop amplifier's 1.5 pF goes to vdda, so ao starts near its level. X has 3 pF, so the first loop crosses higher with the same margin. A third of it now goes to vdda as well, so X starts near vref (see the note on the slope agreement).
 
 The ramp bench now starts from a supply ramp with the real bias block, the strobe idle until the first count at 403 ns, and the product's 256-count hold-off and row. It prints the mean drop per count over counts 4 to 60 of the reset read and counts 4 to 124 of the signal read, with the column at its reset level in both, so that the comparator load is the same. All figures are from the schematic.
 
