@@ -41,6 +41,7 @@ The loop cannot simply be made faster. What limits it is not a second pole but a
 | dr at 4 pF with 60 kOhm in series | 373 kHz, 61 degrees at tt | loop gain back above 0 dB from 2.4 to 8 MHz, where the phase passes -180 degrees |
 | 60 % of dr's 8 pF to vdda | unchanged | ramp bench -0.187 % at tt, +0.014 % at ff; -0.71 % at ss_3v0_m20 once X also started high, where dr's level is 0.47 vdda |
 | a third of C_x to vdda | unchanged | -0.031 % at tt, 0.000 % at ff, +0.491 % at ss_3v0_85, +0.204 % at ss_3v0_m20 |
+| and 0.55 of Cc to vdda | unchanged | -0.090 % at tt, +0.307 % at ss_3v0_85 |
 | and 0.6 of Cc to vdda (kept) | unchanged | as in the results above |
 
 A faster loop at the slow corners, with the zero left where it is, needs the units' gate-drain feedthrough cancelled or taken out of the loop. We have not done that. The scratch decks and their runs are not part of the project.
