@@ -12,7 +12,7 @@ Schematic, one word run per process corner at 27 C and 3.3 V, with the reference
 
 | corner | word | -20 C, 3.0 V | -20 C, 3.6 V | 85 C, 3.0 V | 85 C, 3.6 V |
 | --- | --- | --- | --- | --- | --- |
-| ff_3v6_m20 | 14 | +0.310 | +0.348 | FF_85_30 | +0.529 |
+| ff_3v6_m20 | 14 | +0.310 | +0.348 | +0.329 | +0.529 |
 
 The other process corners were not run with this bench. Word 15's drop at ff_3v6_m20 is 0.9816 mV per count across C_int, 0.52 % above the target, so the choice is word 14. Before the reference's start was mended, the same point at 85 C and 3.6 V gave +1.30 % with the ideal strobes, because vg still settled through the reset read at 3.6 V.
 
