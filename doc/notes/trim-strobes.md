@@ -12,9 +12,10 @@ Schematic, one word run per process corner at 27 C and 3.3 V, with the reference
 
 | corner | word | -20 C, 3.0 V | -20 C, 3.6 V | 85 C, 3.0 V | 85 C, 3.6 V |
 | --- | --- | --- | --- | --- | --- |
+| tt_3v3_27 | 15 | not run | not run | not run | +0.248 |
 | ff_3v6_m20 | 14 | +0.310 | +0.348 | +0.329 | +0.529 |
 
-The other process corners were not run with this bench. Word 15's drop at ff_3v6_m20 is 0.9816 mV per count across C_int, 0.52 % above the target, so the choice is word 14. Before the reference's start was mended, the same point at 85 C and 3.6 V gave +1.30 % with the ideal strobes, because vg still settled through the reset read at 3.6 V.
+The other points of tt_3v3_27 and the points of ss_3v0_85 were not run with this bench. Word 15's drop at ff_3v6_m20 is 0.9816 mV per count across C_int, 0.52 % above the target, so the choice is word 14. Before the reference's start was mended, the same point at 85 C and 3.6 V gave +1.30 % with the ideal strobes, because vg still settled through the reset read at 3.6 V.
 
 The replayed edges are not exact. At ff_3v6_m20, 85 C and 3.6 V with word 14, the point with the phase driver itself gives +0.450 %, against +0.529 % replayed. That 0.08 % of gain is above the 0.05 % within which a stand-in for the driver should read.
 
