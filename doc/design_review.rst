@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
 specification and the plan and worked concrete cases through it by hand. A second
 review of the plan added three cases (D1 to D3 below). The review of the first cut
 added C1 to C12, and a review of the changed plan (reset synchroniser, reference gate
-driver, ring-cell phase driver) added E1 to E8. This table keeps each finding,
+driver, ring-cell phase driver) added E1 to E8. The review after the corners added F1
+to F8, and the review of the plan's section "After the corners" added H1 to H5. This
+table keeps each finding,
 its fix and the run that covers it. Where a run is named, it is a bench of
 ``signoff/gencolumn.toml``; where the part is not built yet, the row says so and the
 case stands in ``signoff/pending``.
@@ -182,14 +184,15 @@ case stands in ``signoff/pending``.
      - serious
      - The X dip steps the follower current and the gate line's slope, and the DAC units
        pass part of their gate current to their drains. The gate driver and the rppd
-       filter bring the largest step to 0.20 to 0.44 LSB, not yet 0.1 LSB.
-     - ramp bench (largest count-to-count change); open in ``signoff/pending``
+       filter, and the reference settled before the row (F4), bring the largest step
+       to 0.003 to 0.008 LSB.
+     - ramp bench, the project's row dac_ripple (at most 0.1 LSB)
    * - C5
      - Noise is twice the limit, mostly the OTA's wideband noise sampled by the
        comparator.
      - serious
-     - Not repaired yet.
-     - noise row; open in ``signoff/pending``
+     - The estimate follows the read and the noise is cut at its source (F2, F3).
+     - noise row, 364 to 418 uV against 350; open in ``signoff/pending``
    * - C6
      - No power figure, and the phase driver drew 72.6 uA against its 40 uA budget.
      - serious
@@ -229,11 +232,8 @@ case stands in ``signoff/pending``.
      - The offset has little margin under mismatch with another seed set (2.1 mV at
        ff_3v6_m20).
      - serious
-     - Not repaired yet. Without mismatch the trip sits about 0.4 mV high: the series
-       switches' kick at the start of compare settles differently on the column side
-       (1.5 pF, 10 kOhm) and the ramp side (0.1 pF, 2 kOhm). A second seed set now gives
-       at most 0.9 mV and CI's seeds 1.3 mV.
-     - offset row and a recorded run with a second seed set; open in ``signoff/pending``
+     - The input capacitors of F1 and the loop of F6.
+     - offset row and a recorded run with a second seed set (F6)
    * - C11
      - A record with a repeated time point is refused.
      - minor
@@ -299,3 +299,102 @@ case stands in ``signoff/pending``.
      - minor
      - Noise and CPU are measured, not budgeted, for now.
      - noise row and the CPU column of the README's results; in ``signoff/pending``
+
+   * - F1
+     - The comparator's trip moves between the reads: the code sits 0.28 to 1.60 LSB
+       above the step, and the comparator decides with the ramp 2.9 and 4.5 mV below the
+       column in the two reads at tt_3v3_27, while the offset bench trips at 0.3 mV.
+     - serious
+     - 5 pF of cap_cmim on each comparator input ahead of the series switches, no
+       series resistor; the ramp side brought to vstart from the vstart source in the
+       short step; a 20-count pre-run before each read and a 25 mV vstart gap.
+     - column bench: function_typical (0.086 LSB at tt_3v3_27), function, and the
+       project's rows trip and trip_shift; the 100, 95 and 50 mV steps at tt in the note
+       on the comparator's input capacitors (the 95 mV run stopped in a latch decision,
+       in ``signoff/pending`` as latch-timestep)
+   * - F2
+     - The noise estimate samples the OTA in its short step, as if its wideband noise
+       were sampled twice a read.
+     - serious
+     - A hold-state deck for the sample frozen on C_int and a run-state deck, loaded by
+       the comparator and its input capacitor, for the crossing; the offset loop's held
+       sample and the input capacitors' kT/C as parts of their own.
+     - noise row (OTA part 85 to 102 uV against its 140); pytest cases of the weighting
+   * - F3
+     - Noise at its source: the preamp's floor, the OTA's folding sources, the sink's
+       diode noise mirrored five times and an unfiltered bias line.
+     - serious
+     - Preamp loads of low gm, a long low-gm sink with a MOS filter capacitor on its
+       gate line, the OTA at 7 uA with a 4-count band limit on the ramp side.
+     - noise row, 364 to 418 uV against 350 (unmet, in ``signoff/pending`` with its
+       attempts); power row
+   * - F4
+     - The reads see different slopes (slope_agreement missed at every corner, +2.9 % at
+       ff_3v6_m20).
+     - serious
+     - The reference was still settling from power-up when the row started: node X and
+       the loop amplifier's compensation now start near their levels, a third of C_x and
+       0.6 of Cc tied to vdda. The reset step itself moves no line by more than 0.02 mV
+       after the pre-run.
+     - slope_agreement on the column bench at every corner; the project's row
+       dac_ripple on the ramp bench (design review C4)
+   * - F5
+     - The reset read crosses 4 counts in at the fast, hot, low-supply crossing, as the
+       ramp starts 5 to 8 mV below vstart.
+     - serious
+     - The ramp's start within 3 mV of vstart, the pre-run and the 25 mV gap of F1.
+     - ramp_restart (now within 3 mV) at every corner; the column bench's crossings; a
+       recorded run at ff with 3.0 V and 85 C (crossings 5 and 105 after the pre-run)
+   * - F6
+     - The offset has no margin on another seed set (2.1 mV at ff_3v6_m20).
+     - serious
+     - Loop gain about 81 and a loop factor near 0.3 per update; the offset bench's
+       column from the bench pixel and sink and its ramp through the integrator's
+       output impedance, at the column's own level, the offset referred to the column
+       through the measured fraction.
+     - offset row with CI's seeds, and a recorded run with a second seed set (note on
+       the offset margin)
+   * - F7
+     - The column bench's tolerance (reltol 1e-3, about 1.5 mV on a 1.5 V node) is
+       coarse against a 1 mV LSB.
+     - serious
+     - reltol 5e-4, chosen from a study of four settings at tt_3v3_27: the loosest
+       whose code error and slope change stay within 0.1 LSB and 0.05 % of 1e-4.
+     - the note on the column bench's tolerance
+   * - F8
+     - The offset bench's study tools lay in scripts/ as product.
+     - minor
+     - Removed with their test; their commands are in the note on the offset bench's
+       run time.
+     - none needed
+   * - H1
+     - A series resistor and the comparator's switched input form a divider, so the
+       preamp would see only 0.6 to 0.7 of the distance.
+     - serious
+     - No series resistor; the offset bench reads the fraction that the preamp sees
+       (0.75 to 0.84) and refers the offset through it.
+     - offset row; the noise estimate still refers the preamp through the charge
+       share alone, in ``signoff/pending``
+   * - H2
+     - The noise budget left out the input capacitors' kT/C and the offset loop's held
+       sample.
+     - serious
+     - 5 pF capacitors, a loop factor near 0.3, both terms in the estimate.
+     - noise row, with its kT/C and loop parts printed
+   * - H3
+     - No vstart gap fits a 4-count lag.
+     - serious
+     - A 20-count pre-run before each read and a 25 mV gap.
+     - the column bench's crossings at tt_3v3_27 and at the ff crossing with 3.0 V and
+       85 C
+   * - H4
+     - The OTA line misses with a 2.5-count band limit.
+     - serious
+     - About 4 counts on the ramp side, with the pre-run.
+     - noise row (OTA part within its 140 uV at every corner)
+   * - H5
+     - CDS does not remove the lag in the model's windows.
+     - serious
+     - The model carries the lag as built, and its windows start five time constants
+       after the release.
+     - not built yet: the model and model_agreement, in ``signoff/pending``
