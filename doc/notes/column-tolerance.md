@@ -16,3 +16,12 @@ The code and both crossings (counts 17 and 119) are the same at every setting. W
 A tighter tolerance over the row alone would have been cheaper, since the hold-off is half the run, but ngspice keeps the tolerance of the analysis once it has started: `option reltol` given at a `stop` and followed by `resume` did not change the step count of the rest of the run.
 
 The power bench's column deck stays at 1e-3: it judges a supply current averaged over 32 counts, not a code.
+
+We repeated the two ends of the study on the final circuits (6e66f6e, with the merged comparator, noise and ramp work), in the same way with seven to twelve simulations on the machine:
+
+| reltol | Code | Step (mV) | code_error_lsb | lsb_change_pct | CPU (s) |
+|---|---|---|---|---|---|
+| 5e-4 | 102 | 99.160 | 0.086 | -0.038 | 823 |
+| 1e-4 | 102 | 99.131 | 0.038 | -0.029 | 1820 |
+
+The chosen setting stays within 0.05 LSB and 0.01 % of 1e-4 there.
