@@ -22,7 +22,8 @@ The comparator saw its two inputs through very different impedances. On the colu
 | Corner | Step target | Code | Step (mV) | code_error_lsb | Crossings, reset / signal | Trip reset / signal (mV) | trip_shift_mv | lsb_change_pct | Charge from vstart a row (pC) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt_3v3_27 | 100 mV | 102 | 99.16 | 0.086 | 16 / 118 | 0.071 / 0.064 | -0.007 | -0.038 | 0.685 |
-| tt_3v3_27 | 95 mV | stopped | | | | | | | |
+| tt_3v3_27 | 95 mV | stopped at 7.667 us with reltol 5e-4 (below) | | | | | | | |
+| tt_3v3_27 | 95 mV, reltol 3e-4 | 97 | 94.04 | 0.189 | 16 / 113 | 0.073 / 0.067 | -0.006 | -0.034 | 0.683 |
 | tt_3v3_27 | 50 mV | 50 | 49.07 | 0.526 | 16 / 66 | 0.071 / 0.068 | -0.003 | -0.045 | 0.673 |
 | ff_3v0_85 | 100 mV | 100 | 98.35 | 0.515 | 5 / 105 | 0.085 / 0.077 | -0.007 | -0.032 | 0.783 |
 
@@ -34,4 +35,4 @@ The charge is what the vstart source delivers from the start of the row to the s
 
 ## The 95 mV run
 
-At reltol 5e-4 the 95 mV run stopped with 'timestep too small' at 7.667 us, in the reset before the signal read. We read its records: the transfer gate's rising edge lifts the column by about 33 mV, through the ramp held at vstart, before the packet pulls it down, and a latch decision there, with the preamp's output at about 8 mV (about 0.4 mV at its input), took over 1 ns to resolve and the simulator stopped inside it. This is the stop listed in signoff/pending as latch-timestep: the latch leaving its metastable point, where a failed Newton step of the device model gives no way on. The 100 mV and 50 mV runs pass through the same place with a larger input at the strobe.
+At reltol 5e-4 the 95 mV run stopped with 'timestep too small' at 7.667 us, in the reset before the signal read. We read its records: the transfer gate's rising edge lifts the column by about 33 mV, through the ramp held at vstart, before the packet pulls it down, and a latch decision there, with the preamp's output at about 8 mV (about 0.4 mV at its input), took over 1 ns to resolve and the simulator stopped inside it. This is the stop listed in signoff/pending as latch-timestep: the latch leaving its metastable point, where a failed Newton step of the device model gives no way on. The 100 mV and 50 mV runs pass through the same place with a larger input at the strobe. The same step with reltol 3e-4, the next setting of the tolerance study, ran through (the row above).
