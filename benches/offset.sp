@@ -1,8 +1,8 @@
 * comparator offset after power-up
 .include $ROOT/circuits/comparator.spice
 .options method=gear reltol=1e-4 gmin=1e-15
-* When the operating point falls back to a transient one, ngspice keeps gmin on the pixel's floating
-* nodes, and 1 pS drains the floating diffusion by 1 mV/us; 1 fS leaves it still.
+* In runs whose operating point falls back to a transient one, the pixel's floating nodes drain as
+* through the default gmin, 1 pS: 1 mV/us on the floating diffusion. At 1 fS they stay still.
 .func cnt(t) = floor(t/2e-8)
 * input moves to the next count's value 8 ns into a count, in the reset phase, over 0.2 ns
 .func blend(t) = min(max((t - 2e-8*floor(t/2e-8) - 8e-9)/2e-10, 0), 1)

@@ -39,8 +39,8 @@ PREAMP_AT = 6.2e-9
 # a passive divider: the preamp cannot see more than the source difference
 FRACTION_RANGE = (0.3, 1.0)
 # The zero is only a zero if the column stands still against the held ramp source. A bench pixel whose
-# floating diffusion droops moves the column by 0.28 mV over the zero window (ss_3v0_m20, three of CI's
-# samples), which this limit, a quarter of the sweep step, rejects.
+# floating diffusion droops moved the column by 0.28 mV over the zero window (ss_3v0_m20, at the default
+# gmin), which this limit, a quarter of the sweep step, rejects.
 ZERO_DRIFT = 0.05e-3
 ZERO_EDGE_COUNTS = 6
 UPDATE_EVERY = 16
