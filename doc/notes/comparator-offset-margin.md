@@ -2,7 +2,7 @@
 
 The offset row had no margin. With a seed set other than CI's, one sample at ff_3v6_m20 reached 2.1 mV on an earlier circuit, whose corrections settled by the fifth update, so the residual was set by the loop's gain L. We raised L and slowed the loop to a loop factor near 0.3 per update (a 6 fF flying capacitor, 2.5 pF hold capacitors and the aux amp's cross-coupled pair at 0.9 of its diodes), gave the preamp loads of low gm, and fed the offset bench through stand-ins of the real sides (see the note on the offset bench with the real sides). This note records the offset bench on those circuits at every corner, with CI's seeds and with a second seed set.
 
-With both seed sets every sample that the bench can read stays at or below 1.22 mV, against the specification's 2 mV. Two things take the margin: at ss_3v0_85 the loop has not settled by count 256, and at ss_3v0_m20 the bench's own column drifts in some samples, which the measure now refuses.
+On the circuits as they now stand, with the bench at gmin 1e-15, every sample that the bench can read stays at or below 1.78 mV (ff_3v6_m20, CI's sample 8), against the specification's 2 mV. One sample, 20002 at ss_3v0_m20, stops with a timestep too small, so with the second seed set the row is not measured at that corner. The drift that the measure refused at ss_3v0_m20 was the simulator's: the pixel's floating nodes drained through the default gmin, 1 pS, in samples whose gmin stepping failed (the note on the offset bench with the real sides, section on floating nodes at the default gmin). The margin is now thin for another reason: with the new draws, CI's sample 8 trips at -1.27 mV at tt_3v3_27 and -1.78 mV at ff_3v6_m20, with its loop settled.
 
 ## The loop as built
 
@@ -10,107 +10,113 @@ We ran CI's sample 1 at tt_3v3_27 twice from its own deck with the hold nodes, t
 
 In this sample most of the correction cancels the aux amp's own offset, not the preamp's. The first correction, read 19 ns after the first share, is mostly the aux amp's own output, and in many samples it has the other sign from the final one (CI's sample 5 at tt_3v3_27 goes from +67 to -194 mV). So the loop's largest initial error is the aux amp's amplified offset, up to 430 mV on trp minus trn, and a sample that starts far from its final correction is still settling at count 256 where the loop factor is lowest.
 
+The figures in this section are from the earlier runs, on the sink before its gate-line filter.
+
 ## CI's seeds
 
-`signoff sim signoff/gencolumn.toml offset --corner NAME -j 2`, schematic, 8 samples a corner (sample n draws with seed n). The figures are those of the measure as it now stands, which refuses three runs at ss_3v0_m20 (below). The transient time is what each run prints, and the CPU time is the user time of the whole command over its 8 samples, with two runs at once and the machine busy.
+`signoff sim signoff/gencolumn.toml offset --corner NAME -j 2`, schematic, 8 samples a corner (sample n draws with seed n), on the circuits as they now stand, with the sink's gate-line filter, which changes every sample's draw. The bench runs at gmin 1e-15 (the note on the offset bench, section on floating nodes at the default gmin). The transient time is what each run prints, and the CPU time is the user time of the whole command over its 8 samples, with two or three runs at once and the machine busy. "Fell back" lists the samples whose operating point fell back to a transient one.
 
-| Corner | Worst offset_mv | Signed trips (mV) | Fraction the preamp sees | Loop factor | Transient time a sample (s) | CPU-min a sample |
-|---|---|---|---|---|---|---|
-| tt_3v3_27 | 0.50 (sample 1, 7) | -0.50 to +0.50 | 0.779 to 0.785 | 0.26 to 0.36 | 91 to 93 | 1.55 |
-| ss_3v0_85 | 0.82 (sample 2) | -0.37 to +0.82 | 0.751 to 0.760 | 0.20 to 0.23 | 84 to 88 | 1.43 |
-| ss_3v0_m20 | 0.37 (sample 7; 2, 5, 8 not readable) | -0.37 to +0.22 | 0.764 to 0.772 | 0.30 to 0.34 | 84 to 97 | 1.53 |
-| ff_3v6_m20 | 0.85 (sample 1) | -0.85 to +0.35 | 0.829 to 0.835 | 0.16 to 0.30 | 96 to 111 | 1.74 |
+| Corner | Worst offset_mv | Signed trips (mV) | Fraction the preamp sees | Loop factor | Transient time a sample (s) | CPU-min a sample | Fell back |
+|---|---|---|---|---|---|---|---|
+| tt_3v3_27 | 1.27 (sample 8) | -1.27 to +0.30 | 0.779 to 0.784 | 0.31 to 0.33 | 87 to 100 | 1.55 | none |
+| ss_3v0_85 | 1.14 (sample 8) | -1.14 to +0.62 | 0.753 to 0.762 | 0.19 to 0.21 | 83 to 87 | 1.43 | none |
+| ss_3v0_m20 | 0.94 (sample 8) | -0.94 to +0.22 | 0.765 to 0.771 | 0.28 to 0.31 | 82 to 101 | 1.51 | 1, 4, 6 |
+| ff_3v6_m20 | 1.78 (sample 8) | -1.78 to +0.15 | 0.829 to 0.835 | 0.25 to 0.28 | 94 to 101 | 1.63 | none |
 
-The plan allows 1.25 CPU-min a sample. The loop factor of sample 1 at tt_3v3_27 (0.26) and at ff_3v6_m20 (0.16) is not the loop's. In that sample the correction settles within four updates, and the measure reads the ratio of the later steps, a wander of a few tens of microvolts. Without it the factor is 0.32 to 0.36 at tt_3v3_27 and 0.26 to 0.30 at ff_3v6_m20. The corrections after every update are in the tables at the end.
+At tt_3v3_27 the bench at the default gmin, run on the same circuits with `-j 1`, gives every sample's trip, fraction and last correction within 0.0001 mV, 0.0001 and 0.004 mV of these; no sample there falls back. At ss_3v0_m20 samples 1, 4 and 6 fall back, all eight are readable, and the zero window drifts by at most 1.6 uV (224 uV in sample 1 at the default gmin). The plan allows 1.25 CPU-min a sample; the bench takes 1.5 to 1.6.
 
-At ss_3v0_85 the loop takes only 0.20 to 0.23 of the remaining error per update, and the corrections of samples 2 and 5 must move about 190 and 330 mV. Their last update still moves trp minus trn by 1.9 and 2.5 mV. We ran sample 5 from its own deck with the zero input held for 512 counts instead of 256 (the mismatch draw is the same, and so are its first 16 corrections). Its correction settles 8.4 mV further on, and its trip falls from +0.82 to +0.43 mV, about 0.05 mV per mV of correction. So half of the worst offset at the slow hot corner is a loop that has not settled by count 256.
+CI's sample 8 is the worst at every corner run, and its loop has settled: at ff_3v6_m20 its last update moves the correction by 0.41 mV at a factor of 0.25, so about 1.2 mV of correction is still to come, which by the figure of the long run below is under 0.1 mV of trip. So -1.78 mV is that sample's residual, not the loop's settling. We have not traced it.
 
-At ss_3v0_m20 the offset bench itself fails in samples 2, 5 and 8. Their bench pixel's floating diffusion droops by about 19 uV a count after its reset (2.387 V at count 100, 2.384 V at count 255 in sample 2, whose inner nodes we saved), and the column follows it at about 16 uV a count. The ramp source's copy of the column level is held from count 190 on, so the column falls 0.5 to 1 mV below it during the zero window and goes on falling through the sweep. The measure then read a fraction of 1.03, more than a passive divider can give, and referred the trip to a moving zero (0.35, 0.36 and 0.80 mV, against 0.30, 0.30 and 0.90 mV read against the sources). The measure now fails a run whose preamp input drifts by more than 0.05 mV over the zero window, a quarter of the sweep step, or whose fraction is above 1, so the offset row fails at ss_3v0_m20 until the bench is mended. Over the runs at the other corners the zero window drifts by at most 12 uV. We have not found the cause of the droop. It shows at ss_3v0_m20 only, in three of CI's samples and two of the second set, and the same pixel drives the column. We ran a scratch copy of the deck whose level copy tracks the column through the whole run, through a configuration of our own, at ss_3v0_m20 with CI's seeds. None of its runs drifts, and all eight give 0.08 to 0.30 mV. But the ramp source then follows the column's response to the ramp, the preamp reads a fraction of 0.81 instead of 0.77, so such a bench gives offsets about 6 % low. At tt_3v3_27 the same deck reads a fraction of 0.83 instead of 0.78 and offsets of 0.17 to 0.58 mV, each trip within 0.15 mV of the deck's. Keeping the pixel in reset through the run would hold the column still without that error, at a level a little off its released reset level; it has not been run.
+At ss_3v0_85 the loop takes 0.19 to 0.21 of the remaining error per update, and in samples 1 and 2 the last update still moves the correction by about 2 mV; they trip at +0.62 and -0.74 mV. The worst there is again sample 8, at -1.14 mV, whose correction has settled (last step 0.05 mV).
+
+On the earlier draws at ss_3v0_85 the loop took only 0.20 to 0.23 of the remaining error per update, and the corrections of samples 2 and 5 had to move about 190 and 330 mV. We ran sample 5 from its own deck with the zero input held for 512 counts instead of 256 (the same draw and the same first 16 corrections). Its correction settled 8.4 mV further on, and its trip fell from +0.82 to +0.43 mV, about 0.05 mV per mV of correction. So half of the worst offset at the slow hot corner was a loop that had not settled by count 256.
 
 ## Second seed set
 
-`signoff sim signoff/gencolumn.toml offset --corner NAME -j 2 --seed 2`. The option draws another set of samples, numbered 20001 to 20008, the set that was recorded before on the earlier circuits. Figures and times as above. Sample 20002 settles within two updates, and its loop factor at tt_3v3_27 (0.42) and ss_3v0_m20 (0.45) is read from the wander as well.
+`signoff sim signoff/gencolumn.toml offset --corner NAME -j 2 --seed 2` (ss_3v0_85 with `-j 1`, ff_3v6_m20 with `-j 3`), samples 20001 to 20008, figures and times as above.
 
-| Corner | Worst offset_mv | Signed trips (mV) | Fraction the preamp sees | Loop factor | Transient time a sample (s) | CPU-min a sample |
-|---|---|---|---|---|---|---|
-| tt_3v3_27 | 0.50 (sample 20001) | -0.50 to +0.50 | 0.776 to 0.787 | 0.32 to 0.42 | 88 to 94 | 1.53 |
-| ss_3v0_85 | 1.22 (sample 20008) | -0.55 to +1.22 | 0.746 to 0.762 | 0.20 to 0.27 | 72 to 90 | 1.33 |
-| ss_3v0_m20 | 0.62 (sample 20008; 20003, 20007 not readable) | -0.37 to +0.62 | 0.761 to 0.770 | 0.29 to 0.45 | 76 to 85 | 1.35 |
-| ff_3v6_m20 | 0.85 (sample 20001) | -0.85 to +0.34 | 0.826 to 0.836 | 0.27 to 0.34 | 93 to 104 | 1.62 |
+| Corner | Worst offset_mv | Signed trips (mV) | Fraction the preamp sees | Loop factor | Transient time a sample (s) | CPU-min a sample | Fell back |
+|---|---|---|---|---|---|---|---|
+| tt_3v3_27 | 0.89 (sample 20004, 20008) | -0.89 to -0.10 | 0.778 to 0.789 | 0.29 to 0.39 | 82 to 94 | 1.47 | none |
+| ss_3v0_85 | 0.95 (sample 20008) | -0.95 to +0.03 | 0.756 to 0.763 | 0.20 to 0.25 | 77 to 88 | 1.39 | none |
+| ss_3v0_m20 | 0.76 (sample 20008; 20002 not readable) | -0.76 to +0.02 | 0.765 to 0.773 | 0.29 to 0.34 | 88 to 143 | 1.48 | none |
+| ff_3v6_m20 | 1.42 (sample 20004, 20008) | -1.42 to +0.15 | 0.828 to 0.838 | 0.26 to 0.33 | 95 to 103 | 1.65 | none |
 
-The worst sample of both sets is 20008 at ss_3v0_85, at +1.22 mV. Its correction has the farthest to go, from +178 mV after the first update to -250 mV after the sixteenth, and the last update still moves it by 3.9 mV. At a loop factor of 0.20 about 16 mV of correction is then still to come, which by the figure of the long run above is about 0.7 mV of its trip. The same sample gives +0.50 mV at tt_3v3_27, where the loop is faster.
+With this set the worst is 20004 and 20008 at ff_3v6_m20, at -1.42 mV. At ss_3v0_m20 sample 20002 stops at 4.29 us with a timestep too small at node cmp, after 143 s of transient time. At the default gmin the same sample runs to the end but drifts by 0.224 mV over the zero window and is refused, both with the kit's default gmin stepping (which fails, and source stepping finds the operating point) and with `gminsteps=10`; at gmin 1e-14 it stops at 3.61 us, in the same phase of the count (7.8 ns in). That sample is open.
+
+On the earlier draws the worst sample of both sets was 20008 at ss_3v0_85, at +1.22 mV, whose correction still moved by 3.9 mV at the last update: about 0.7 mV of its trip was a loop that had not settled.
 
 ## What would restore the margin
 
-The residual of a settled loop is small at every corner. What is left is the loop's settling at the slow hot corner, where the factor falls to 0.20, from an initial error that is mostly the aux amp's own offset. A factor near 0.3 at ss_3v0_85 would put it near 0.45 at tt_3v3_27, where the loop's noise factor 1 + β/(2 - β) grows from 1.18 to 1.29. Less offset at the aux amp's outputs, from a larger aux input pair and better matched loads, shortens the start without touching the noise. Neither has been tried.
+On the earlier draws the residual of a settled loop was small at every corner, and what was left was the loop's settling at the slow hot corner, where the factor falls to 0.20, from an initial error that is mostly the aux amp's own offset. A factor near 0.3 at ss_3v0_85 would put it near 0.45 at tt_3v3_27, where the loop's noise factor 1 + β/(2 - β) grows from 1.18 to 1.29. Less offset at the aux amp's outputs, from a larger aux input pair and better matched loads, shortens the start without touching the noise. On the new draws a settled sample, CI's sample 8, leaves 1.3 to 1.8 mV, so a shorter start alone would not restore the margin. Neither has been tried.
 
 ## Corrections after each update
 
-trp minus trn in mV at the end of the offset phase of each share count, with the last step (update 16 less update 15) and the transient time.
+trp minus trn in mV at the end of the offset phase of each share count, with the last step (update 16 less update 15) and the transient time. On the circuits as they now stand, bench at gmin 1e-15:
 
 | Corner | Sample | Trip (mV) | Loop factor | Updates 1 to 16 | Last step | Time (s) |
 |---|---|---|---|---|---|---|
-| tt_3v3_27 | 1 | -0.50 | 0.26 | -148.8 -170.2 -174.9 -175.6 -175.6 -175.5 -175.5 -175.4 -175.4 -175.4 -175.4 -175.4 -175.4 -175.4 -175.4 -175.4 | +0.02 | 93 |
-| tt_3v3_27 | 2 | +0.50 | 0.32 | 12.0 -32.0 -64.3 -85.8 -100.3 -110.2 -117.1 -121.7 -124.9 -127.1 -128.6 -129.6 -130.3 -130.8 -131.1 -131.3 | -0.20 | 92 |
-| tt_3v3_27 | 3 | -0.30 | 0.35 | -198.4 -204.2 -190.9 -179.2 -171.3 -166.1 -162.7 -160.5 -159.2 -158.2 -157.7 -157.3 -157.0 -156.9 -156.8 -156.7 | +0.08 | 93 |
-| tt_3v3_27 | 4 | +0.10 | 0.32 | -164.5 -165.4 -153.6 -142.9 -135.2 -129.9 -126.3 -123.8 -122.2 -121.0 -120.2 -119.7 -119.3 -119.1 -118.9 -118.8 | +0.13 | 93 |
-| tt_3v3_27 | 5 | +0.30 | 0.35 | 67.0 -8.3 -71.5 -113.6 -141.3 -159.6 -171.7 -179.6 -184.8 -188.1 -190.3 -191.8 -192.7 -193.3 -193.7 -193.9 | -0.24 | 91 |
-| tt_3v3_27 | 6 | -0.50 | 0.33 | -8.3 -24.7 -34.9 -40.4 -43.7 -45.9 -47.4 -48.4 -49.0 -49.5 -49.8 -50.0 -50.1 -50.2 -50.3 -50.3 | -0.02 | 92 |
-| tt_3v3_27 | 7 | -0.50 | 0.34 | -17.2 -31.8 -42.1 -47.7 -51.3 -53.7 -55.2 -56.3 -56.9 -57.4 -57.7 -57.9 -58.1 -58.2 -58.2 -58.3 | -0.03 | 92 |
-| tt_3v3_27 | 8 | -0.30 | 0.36 | -14.4 -19.1 -22.7 -23.9 -24.5 -24.8 -25.0 -25.1 -25.2 -25.3 -25.3 -25.3 -25.4 -25.4 -25.4 -25.4 | +0.01 | 93 |
-| ss_3v0_85 | 1 | -0.17 | 0.21 | -152.4 -178.9 -187.0 -192.2 -196.2 -199.3 -201.7 -203.7 -205.2 -206.4 -207.4 -208.1 -208.7 -209.1 -209.5 -209.8 | -0.28 | 84 |
-| ss_3v0_85 | 2 | +0.82 | 0.20 | 32.1 -10.1 -45.2 -73.3 -95.9 -113.9 -128.4 -139.9 -149.2 -156.6 -162.4 -167.1 -170.8 -173.8 -176.1 -178.0 | -1.85 | 84 |
-| ss_3v0_85 | 3 | -0.36 | 0.23 | -261.2 -277.5 -262.5 -248.4 -237.4 -228.9 -222.4 -217.4 -213.5 -210.6 -208.2 -206.5 -205.1 -204.0 -203.2 -202.6 | +0.64 | 86 |
-| ss_3v0_85 | 4 | +0.23 | 0.21 | -166.4 -174.8 -168.2 -161.8 -156.5 -152.4 -149.0 -146.4 -144.3 -142.7 -141.4 -140.3 -139.5 -138.8 -138.3 -137.9 | +0.42 | 88 |
-| ss_3v0_85 | 5 | +0.82 | 0.22 | 85.8 33.5 -24.9 -71.8 -109.0 -138.4 -161.7 -180.0 -194.4 -205.7 -214.5 -221.4 -226.8 -231.0 -234.2 -236.7 | -2.51 | 87 |
-| ss_3v0_85 | 6 | -0.17 | 0.21 | -7.3 -19.2 -25.8 -30.6 -34.4 -37.3 -39.7 -41.5 -43.0 -44.2 -45.1 -45.8 -46.4 -46.9 -47.2 -47.5 | -0.29 | 87 |
-| ss_3v0_85 | 7 | -0.37 | 0.21 | -5.8 -14.9 -25.5 -33.8 -40.4 -45.6 -49.8 -53.0 -55.6 -57.7 -59.3 -60.6 -61.6 -62.4 -63.0 -63.5 | -0.50 | 87 |
-| ss_3v0_85 | 8 | -0.17 | 0.22 | -27.6 -29.1 -29.9 -30.5 -30.9 -31.1 -31.4 -31.5 -31.7 -31.8 -31.9 -31.9 -32.0 -32.0 -32.1 -32.1 | -0.02 | 87 |
-| ss_3v0_m20 | 1 | -0.17 | 0.32 | -158.8 -176.1 -178.3 -179.6 -180.6 -181.2 -181.7 -182.0 -182.2 -182.4 -182.5 -182.5 -182.6 -182.6 -182.6 -182.6 | -0.01 | 97 |
-| ss_3v0_m20 | 2 | not readable, drift | | 17.7 -33.5 -73.5 -101.6 -121.2 -135.0 -144.6 -151.3 -155.9 -159.1 -161.4 -162.9 -164.0 -164.7 -165.2 -165.5 | -0.29 | 92 |
-| ss_3v0_m20 | 3 | -0.37 | 0.34 | -243.7 -234.6 -208.6 -190.9 -179.4 -171.9 -166.9 -163.6 -161.5 -160.0 -159.1 -158.4 -158.0 -157.7 -157.5 -157.4 | +0.13 | 95 |
-| ss_3v0_m20 | 4 | +0.22 | 0.30 | -162.2 -156.7 -143.2 -133.7 -127.2 -122.7 -119.5 -117.3 -115.8 -114.7 -113.9 -113.4 -113.1 -112.8 -112.6 -112.5 | +0.13 | 95 |
-| ss_3v0_m20 | 5 | not readable, drift | | 74.5 -2.1 -65.6 -110.4 -141.3 -162.4 -176.7 -186.3 -192.6 -196.8 -199.6 -201.4 -202.6 -203.4 -203.9 -204.3 | -0.33 | 90 |
-| ss_3v0_m20 | 6 | -0.17 | 0.30 | -13.2 -23.2 -28.5 -32.4 -35.1 -37.1 -38.4 -39.4 -40.0 -40.5 -40.8 -41.1 -41.2 -41.3 -41.4 -41.4 | -0.05 | 91 |
-| ss_3v0_m20 | 7 | -0.37 | 0.31 | -11.9 -22.9 -31.5 -37.9 -42.5 -45.6 -47.8 -49.3 -50.4 -51.1 -51.7 -52.0 -52.2 -52.4 -52.5 -52.6 | -0.09 | 84 |
-| ss_3v0_m20 | 8 | not readable, drift | | -17.4 -20.1 -21.8 -23.3 -24.4 -25.1 -25.6 -26.0 -26.2 -26.4 -26.5 -26.6 -26.6 -26.7 -26.7 -26.7 | -0.01 | 84 |
-| ff_3v6_m20 | 1 | -0.85 | 0.16 | -143.4 -168.4 -179.5 -181.2 -181.5 -181.6 -181.6 -181.7 -181.7 -181.7 -181.7 -181.8 -181.8 -181.8 -181.8 -181.7 | +0.03 | 106 |
-| ff_3v6_m20 | 2 | +0.35 | 0.26 | 12.0 -21.5 -49.6 -65.9 -77.4 -85.8 -92.1 -96.8 -100.2 -102.7 -104.6 -106.0 -107.1 -107.8 -108.4 -108.8 | -0.38 | 105 |
-| ff_3v6_m20 | 3 | -0.65 | 0.30 | -179.4 -194.9 -193.4 -185.5 -179.0 -174.3 -171.0 -168.8 -167.2 -166.0 -165.2 -164.7 -164.3 -164.0 -163.8 -163.6 | +0.18 | 96 |
-| ff_3v6_m20 | 4 | -0.05 | 0.26 | -154.5 -164.5 -162.2 -153.8 -146.7 -141.5 -137.6 -134.8 -132.7 -131.2 -130.0 -129.2 -128.6 -128.1 -127.8 -127.5 | +0.30 | 100 |
-| ff_3v6_m20 | 5 | -0.25 | 0.29 | 66.2 -0.3 -61.0 -101.6 -130.0 -150.2 -164.6 -174.9 -182.1 -187.3 -190.9 -193.4 -195.2 -196.5 -197.3 -197.9 | -0.58 | 111 |
-| ff_3v6_m20 | 6 | -0.84 | 0.28 | -5.8 -27.4 -44.5 -51.7 -56.2 -59.4 -61.6 -63.3 -64.5 -65.4 -66.1 -66.5 -66.9 -67.1 -67.3 -67.3 | -0.08 | 109 |
-| ff_3v6_m20 | 7 | -0.85 | 0.28 | -12.5 -31.8 -47.0 -53.1 -56.8 -59.5 -61.4 -62.8 -63.8 -64.6 -65.1 -65.5 -65.8 -66.0 -66.1 -66.2 | -0.06 | 104 |
-| ff_3v6_m20 | 8 | -0.45 | 0.29 | -0.6 -11.6 -20.7 -22.6 -23.2 -23.6 -23.9 -24.1 -24.2 -24.3 -24.4 -24.5 -24.5 -24.5 -24.5 -24.5 | +0.02 | 104 |
-| tt_3v3_27 | 20001 | -0.50 | 0.32 | -16.5 -47.6 -70.5 -85.3 -95.1 -101.8 -106.3 -109.3 -111.4 -112.8 -113.8 -114.5 -114.9 -115.2 -115.4 -115.5 | -0.12 | 91 |
-| tt_3v3_27 | 20002 | -0.10 | 0.42 | 227.3 271.3 270.4 267.4 265.6 264.5 263.8 263.5 263.2 263.1 263.0 263.0 263.0 262.9 262.9 262.9 | -0.00 | 93 |
-| tt_3v3_27 | 20003 | -0.10 | 0.32 | -10.4 40.8 74.8 99.4 116.3 127.9 135.8 141.1 144.7 147.2 148.8 150.0 150.7 151.2 151.6 151.8 | +0.25 | 94 |
-| tt_3v3_27 | 20004 | +0.10 | 0.32 | 105.9 84.6 61.2 45.7 35.4 28.4 23.7 20.5 18.3 16.9 15.9 15.2 14.8 14.4 14.2 14.1 | -0.12 | 93 |
-| tt_3v3_27 | 20005 | -0.50 | 0.36 | -34.6 -21.3 -2.5 12.0 21.7 28.0 32.1 34.7 36.4 37.4 38.1 38.6 38.8 39.0 39.1 39.2 | +0.09 | 88 |
-| tt_3v3_27 | 20006 | -0.10 | 0.32 | 81.9 32.8 -7.0 -33.7 -51.6 -63.8 -72.1 -77.8 -81.6 -84.2 -86.0 -87.2 -88.0 -88.5 -88.9 -89.2 | -0.24 | 90 |
-| tt_3v3_27 | 20007 | -0.10 | 0.34 | 14.6 34.0 46.6 56.5 63.4 68.0 71.0 73.1 74.4 75.3 75.9 76.3 76.6 76.7 76.8 76.9 | +0.09 | 91 |
-| tt_3v3_27 | 20008 | +0.50 | 0.33 | 144.4 46.2 -36.3 -92.0 -129.8 -155.5 -173.0 -184.7 -192.7 -198.1 -201.6 -204.0 -205.6 -206.7 -207.4 -207.9 | -0.47 | 90 |
-| ss_3v0_85 | 20001 | -0.18 | 0.20 | 23.3 -7.1 -37.5 -62.1 -81.7 -97.4 -110.0 -120.1 -128.2 -134.6 -139.8 -143.9 -147.2 -149.8 -151.9 -153.5 | -1.66 | 87 |
-| ss_3v0_85 | 20002 | -0.36 | 0.27 | 190.2 259.6 288.9 308.7 323.3 334.1 342.1 347.9 352.2 355.3 357.5 359.1 360.3 361.1 361.7 362.2 | +0.44 | 90 |
-| ss_3v0_85 | 20003 | -0.55 | 0.20 | -72.3 -19.3 24.0 58.7 86.6 108.9 126.8 141.1 152.5 161.6 168.9 174.7 179.2 182.9 185.8 188.1 | +2.30 | 75 |
-| ss_3v0_85 | 20004 | +0.22 | 0.20 | 126.4 112.0 87.7 67.6 51.7 39.0 28.9 20.8 14.4 9.2 5.1 1.9 -0.8 -2.8 -4.5 -5.8 | -1.32 | 72 |
-| ss_3v0_85 | 20005 | -0.37 | 0.22 | 19.2 11.5 9.1 7.6 6.5 5.7 5.1 4.6 4.2 3.9 3.7 3.5 3.4 3.3 3.2 3.1 | -0.06 | 76 |
-| ss_3v0_85 | 20006 | +0.22 | 0.20 | 82.6 45.8 12.6 -14.0 -35.3 -52.4 -66.1 -77.0 -85.8 -92.9 -98.5 -103.1 -106.7 -109.6 -111.9 -113.8 | -1.85 | 76 |
-| ss_3v0_85 | 20007 | -0.16 | 0.21 | 5.6 22.8 36.3 47.1 55.6 62.4 67.8 72.0 75.4 78.0 80.1 81.7 83.0 84.0 84.8 85.5 | +0.63 | 80 |
-| ss_3v0_85 | 20008 | +1.22 | 0.20 | 177.9 112.2 36.8 -24.0 -72.6 -111.6 -142.9 -168.0 -188.0 -204.0 -216.7 -226.8 -234.8 -241.1 -246.1 -250.0 | -3.91 | 81 |
-| ss_3v0_m20 | 20001 | -0.18 | 0.30 | 0.5 -34.5 -61.7 -81.3 -95.3 -105.2 -112.1 -117.0 -120.5 -122.9 -124.6 -125.8 -126.6 -127.2 -127.6 -127.9 | -0.28 | 79 |
-| ss_3v0_m20 | 20002 | -0.17 | 0.45 | 221.3 282.1 296.7 302.2 304.9 306.4 307.2 307.6 307.8 308.0 308.0 308.1 308.1 308.1 308.1 308.1 | +0.00 | 79 |
-| ss_3v0_m20 | 20003 | not readable, drift | | -32.4 28.3 70.3 100.4 121.8 136.8 147.3 154.7 159.8 163.3 165.8 167.5 168.6 169.4 170.0 170.4 | +0.39 | 77 |
-| ss_3v0_m20 | 20004 | +0.02 | 0.29 | 109.6 81.9 54.6 34.8 20.9 11.1 4.2 -0.7 -4.2 -6.6 -8.3 -9.4 -10.3 -10.9 -11.4 -11.7 | -0.30 | 76 |
-| ss_3v0_m20 | 20005 | -0.37 | 0.33 | -19.5 -10.3 1.2 8.8 13.8 17.1 19.3 20.8 21.8 22.4 22.9 23.2 23.4 23.5 23.6 23.7 | +0.06 | 81 |
-| ss_3v0_m20 | 20006 | +0.03 | 0.29 | 67.4 19.6 -17.5 -44.3 -63.3 -76.9 -86.6 -93.4 -98.3 -101.7 -104.1 -105.8 -107.0 -107.9 -108.4 -108.8 | -0.40 | 80 |
-| ss_3v0_m20 | 20007 | not readable, drift | | 1.9 24.8 40.8 51.5 58.8 63.8 67.3 69.7 71.4 72.5 73.3 73.8 74.2 74.4 74.6 74.7 | +0.10 | 85 |
-| ss_3v0_m20 | 20008 | +0.62 | 0.31 | 159.2 56.7 -28.5 -89.3 -132.6 -163.2 -184.7 -199.6 -210.0 -217.1 -221.9 -225.1 -227.4 -228.9 -230.0 -230.7 | -0.70 | 82 |
-| ff_3v6_m20 | 20001 | -0.85 | 0.27 | -20.9 -48.0 -69.5 -80.7 -88.3 -93.7 -97.7 -100.6 -102.7 -104.2 -105.4 -106.2 -106.8 -107.2 -107.5 -107.7 | -0.19 | 100 |
-| ff_3v6_m20 | 20002 | +0.15 | 0.34 | 249.0 272.7 255.2 244.1 237.3 233.0 230.2 228.3 227.0 226.2 225.6 225.2 225.0 224.8 224.7 224.6 | -0.02 | 104 |
-| ff_3v6_m20 | 20003 | +0.15 | 0.27 | 20.5 48.6 68.1 87.6 102.6 113.6 121.6 127.5 131.7 134.8 137.0 138.6 139.8 140.6 141.2 141.7 | +0.48 | 95 |
-| ff_3v6_m20 | 20004 | -0.05 | 0.27 | 108.4 93.5 74.7 65.0 58.6 53.9 50.6 48.2 46.4 45.1 44.2 43.5 43.0 42.6 42.3 42.2 | -0.12 | 98 |
-| ff_3v6_m20 | 20005 | -0.65 | 0.30 | -43.6 -27.3 -5.6 16.4 32.8 44.3 52.4 58.1 62.0 64.8 66.7 68.1 69.0 69.7 70.2 70.5 | +0.37 | 95 |
-| ff_3v6_m20 | 20006 | -0.25 | 0.28 | 80.0 38.8 0.5 -23.6 -40.3 -52.4 -61.1 -67.4 -72.0 -75.3 -77.7 -79.5 -80.8 -81.7 -82.3 -82.7 | -0.43 | 93 |
-| ff_3v6_m20 | 20007 | -0.05 | 0.28 | 23.2 35.7 43.6 54.7 63.5 69.8 74.3 77.5 79.8 81.5 82.7 83.5 84.1 84.6 84.9 85.1 | +0.27 | 96 |
-| ff_3v6_m20 | 20008 | +0.34 | 0.28 | 138.1 55.0 -19.2 -70.0 -106.3 -132.7 -151.8 -165.8 -175.9 -183.2 -188.5 -192.3 -195.1 -197.1 -198.5 -199.5 | -0.99 | 93 |
+| tt_3v3_27 | 1 | +0.10 | 0.33 | 153.4 103.3 55.8 23.8 2.4 -12.1 -21.9 -28.5 -32.9 -35.9 -38.0 -39.3 -40.3 -40.9 -41.3 -41.6 | -0.27 | 98 |
+| tt_3v3_27 | 2 | -0.30 | 0.32 | -196.7 -149.7 -103.2 -69.6 -46.4 -30.7 -19.9 -12.6 -7.6 -4.2 -1.9 -0.4 0.7 1.5 2.0 2.3 | +0.36 | 95 |
+| tt_3v3_27 | 3 | +0.10 | 0.31 | 40.7 52.5 58.4 63.5 67.2 69.8 71.6 72.8 73.6 74.2 74.6 74.8 75.0 75.1 75.2 75.3 | +0.07 | 100 |
+| tt_3v3_27 | 4 | -0.89 | 0.31 | 42.1 59.2 71.5 81.5 88.8 93.9 97.3 99.7 101.4 102.5 103.3 103.8 104.1 104.4 104.6 104.7 | +0.13 | 99 |
+| tt_3v3_27 | 5 | +0.30 | 0.32 | -170.5 -146.2 -114.8 -91.5 -75.6 -64.8 -57.6 -52.6 -49.3 -47.0 -45.5 -44.5 -43.8 -43.3 -43.0 -42.7 | +0.24 | 87 |
+| tt_3v3_27 | 6 | -0.10 | 0.31 | -110.0 -97.9 -78.1 -62.3 -51.1 -43.2 -37.8 -34.0 -31.4 -29.6 -28.3 -27.5 -26.9 -26.4 -26.1 -25.9 | +0.22 | 87 |
+| tt_3v3_27 | 7 | -0.69 | 0.33 | -68.1 -43.9 -19.4 -1.2 11.4 19.8 25.5 29.3 31.9 33.6 34.8 35.6 36.1 36.5 36.7 36.9 | +0.17 | 88 |
+| tt_3v3_27 | 8 | -1.27 | 0.31 | -4.7 1.1 12.8 22.6 29.7 34.7 38.2 40.6 42.2 43.4 44.2 44.7 45.1 45.3 45.5 45.7 | +0.14 | 90 |
+| ss_3v0_85 | 1 | +0.62 | 0.20 | 140.1 110.3 73.0 42.7 18.5 -0.8 -16.2 -28.5 -38.3 -46.2 -52.5 -57.5 -61.5 -64.7 -67.2 -69.3 | -2.02 | 86 |
+| ss_3v0_85 | 2 | -0.74 | 0.20 | -249.0 -221.5 -183.3 -152.3 -127.7 -108.4 -93.1 -80.9 -71.2 -63.5 -57.4 -52.5 -48.7 -45.6 -43.1 -41.1 | +1.97 | 86 |
+| ss_3v0_85 | 3 | +0.03 | 0.20 | 21.3 30.1 36.4 41.3 45.3 48.5 51.1 53.1 54.7 56.0 57.0 57.8 58.5 59.0 59.4 59.7 | +0.33 | 83 |
+| ss_3v0_85 | 4 | -0.94 | 0.21 | 48.7 72.6 91.1 106.0 118.0 127.5 135.1 141.1 145.9 149.7 152.7 155.1 157.0 158.5 159.7 160.7 | +0.95 | 84 |
+| ss_3v0_85 | 5 | +0.03 | 0.21 | -211.3 -209.4 -189.1 -172.0 -158.5 -147.8 -139.3 -132.6 -127.3 -123.1 -119.7 -117.1 -114.9 -113.3 -111.9 -110.8 | +1.07 | 87 |
+| ss_3v0_85 | 6 | -0.36 | 0.19 | -116.9 -113.8 -97.4 -83.5 -72.1 -63.0 -55.7 -49.8 -45.1 -41.2 -38.2 -35.7 -33.7 -32.1 -30.8 -29.7 | +1.05 | 86 |
+| ss_3v0_85 | 7 | -0.94 | 0.20 | -78.9 -59.9 -35.8 -16.1 -0.3 12.3 22.3 30.3 36.6 41.7 45.8 49.0 51.5 53.6 55.2 56.5 | +1.29 | 86 |
+| ss_3v0_85 | 8 | -1.14 | 0.20 | 68.2 68.3 68.9 69.5 70.1 70.6 70.9 71.2 71.5 71.7 71.8 72.0 72.1 72.1 72.2 72.3 | +0.05 | 87 |
+| ss_3v0_m20 | 1 | +0.22 | 0.29 | 149.8 95.8 48.4 15.1 -8.4 -24.9 -36.6 -44.8 -50.5 -54.6 -57.5 -59.5 -61.0 -62.0 -62.7 -63.1 | -0.48 | 82 |
+| ss_3v0_m20 | 2 | -0.37 | 0.30 | -221.5 -170.5 -124.0 -92.1 -70.1 -54.7 -44.0 -36.4 -31.1 -27.4 -24.8 -22.9 -21.6 -20.7 -20.1 -19.6 | +0.47 | 85 |
+| ss_3v0_m20 | 3 | +0.02 | 0.31 | 35.9 38.5 38.4 37.8 37.3 36.9 36.6 36.4 36.3 36.3 36.2 36.1 36.1 36.1 36.1 36.1 | +0.00 | 89 |
+| ss_3v0_m20 | 4 | -0.75 | 0.31 | 47.7 76.4 96.0 110.7 121.4 128.9 134.1 137.7 140.2 141.9 143.1 143.9 144.5 144.9 145.2 145.4 | +0.19 | 87 |
+| ss_3v0_m20 | 5 | +0.22 | 0.30 | -198.7 -174.9 -145.8 -126.0 -112.4 -103.1 -96.6 -92.0 -88.9 -86.7 -85.1 -84.0 -83.3 -82.7 -82.4 -82.1 | +0.26 | 98 |
+| ss_3v0_m20 | 6 | -0.17 | 0.28 | -119.5 -105.7 -87.4 -73.3 -62.9 -55.4 -50.0 -46.2 -43.4 -41.5 -40.1 -39.1 -38.3 -37.8 -37.4 -37.2 | +0.27 | 96 |
+| ss_3v0_m20 | 7 | -0.56 | 0.30 | -79.1 -48.7 -21.4 -2.4 10.9 20.2 26.8 31.4 34.6 36.9 38.5 39.6 40.4 41.0 41.3 41.6 | +0.27 | 99 |
+| ss_3v0_m20 | 8 | -0.94 | 0.30 | 25.9 34.8 43.4 49.2 53.3 56.1 58.1 59.5 60.5 61.2 61.7 62.1 62.3 62.5 62.6 62.7 | +0.09 | 101 |
+| ff_3v6_m20 | 1 | +0.15 | 0.28 | 165.4 123.4 79.2 50.4 30.1 15.6 5.0 -2.6 -8.1 -12.1 -15.0 -17.1 -18.6 -19.7 -20.5 -21.1 | -0.54 | 98 |
+| ff_3v6_m20 | 2 | -0.65 | 0.26 | -165.9 -134.0 -96.8 -63.2 -37.9 -19.3 -5.7 4.4 11.8 17.2 21.2 24.1 26.3 27.9 29.1 30.0 | +0.88 | 97 |
+| ff_3v6_m20 | 3 | +0.15 | 0.27 | 61.6 71.9 77.8 87.1 94.7 100.4 104.7 107.8 110.1 111.7 113.0 113.9 114.6 115.1 115.4 115.7 | +0.29 | 97 |
+| ff_3v6_m20 | 4 | -1.04 | 0.25 | 44.9 45.6 44.6 49.5 53.9 57.4 59.9 61.8 63.2 64.3 65.1 65.7 66.1 66.4 66.7 66.9 | +0.22 | 97 |
+| ff_3v6_m20 | 5 | +0.15 | 0.27 | -147.2 -127.3 -98.0 -70.9 -50.6 -35.8 -25.0 -17.1 -11.3 -7.1 -4.1 -1.8 -0.2 1.0 1.9 2.6 | +0.68 | 101 |
+| ff_3v6_m20 | 6 | -0.25 | 0.26 | -102.3 -98.0 -85.3 -69.9 -57.7 -48.6 -41.8 -36.8 -33.0 -30.2 -28.1 -26.5 -25.4 -24.5 -23.9 -23.3 | +0.53 | 101 |
+| ff_3v6_m20 | 7 | -0.84 | 0.28 | -59.0 -48.3 -33.7 -17.7 -5.5 3.5 9.9 14.5 17.8 20.2 21.9 23.2 24.1 24.7 25.1 25.5 | +0.38 | 96 |
+| ff_3v6_m20 | 8 | -1.78 | 0.25 | -19.5 -20.0 -12.8 -1.9 6.9 13.6 18.7 22.4 25.3 27.4 28.9 30.1 31.0 31.6 32.1 32.5 | +0.41 | 94 |
+| tt_3v3_27 | 20001 | -0.10 | 0.32 | 0.7 34.2 60.0 79.1 92.4 101.5 107.7 111.9 114.8 116.7 118.0 118.9 119.6 120.0 120.2 120.5 | +0.21 | 89 |
+| tt_3v3_27 | 20002 | -0.10 | 0.39 | -207.4 -242.9 -241.6 -236.6 -232.9 -230.5 -229.1 -228.2 -227.6 -227.3 -227.1 -226.9 -226.9 -226.8 -226.8 -226.8 | +0.03 | 91 |
+| tt_3v3_27 | 20003 | -0.50 | 0.29 | -106.9 -127.4 -130.0 -129.9 -129.5 -129.1 -128.9 -128.7 -128.6 -128.5 -128.4 -128.4 -128.4 -128.4 -128.3 -128.3 | +0.02 | 88 |
+| tt_3v3_27 | 20004 | -0.89 | 0.34 | -133.9 -144.0 -134.4 -125.5 -119.1 -114.9 -112.1 -110.2 -109.0 -108.2 -107.7 -107.3 -107.1 -106.9 -106.8 -106.8 | +0.08 | 89 |
+| tt_3v3_27 | 20005 | -0.10 | 0.33 | 31.8 44.9 53.6 60.7 65.7 69.2 71.6 73.1 74.2 74.9 75.4 75.8 76.0 76.1 76.2 76.3 | +0.07 | 93 |
+| tt_3v3_27 | 20006 | -0.30 | 0.33 | -261.5 -277.1 -262.7 -248.9 -239.1 -232.6 -228.1 -225.2 -223.2 -221.9 -221.0 -220.3 -219.9 -219.7 -219.5 -219.3 | +0.14 | 94 |
+| tt_3v3_27 | 20007 | -0.89 | 0.32 | 26.6 2.2 -19.3 -33.3 -42.6 -48.9 -53.3 -56.2 -58.2 -59.6 -60.5 -61.1 -61.6 -61.9 -62.1 -62.2 | -0.13 | 82 |
+| tt_3v3_27 | 20008 | -0.89 | 0.32 | -128.3 -117.0 -99.5 -85.3 -75.4 -68.6 -64.0 -60.8 -58.7 -57.3 -56.3 -55.7 -55.2 -54.9 -54.7 -54.6 | +0.15 | 82 |
+| ss_3v0_85 | 20001 | -0.35 | 0.20 | -34.6 -1.6 30.5 56.6 77.6 94.5 108.1 119.0 127.7 134.7 140.3 144.8 148.4 151.2 153.5 155.4 | +1.82 | 86 |
+| ss_3v0_85 | 20002 | +0.02 | 0.25 | -167.3 -220.1 -238.9 -250.9 -259.7 -266.3 -271.3 -275.0 -277.8 -279.9 -281.4 -282.6 -283.5 -284.1 -284.6 -285.0 | -0.36 | 84 |
+| ss_3v0_85 | 20003 | -0.38 | 0.20 | -37.2 -70.4 -89.2 -103.7 -115.2 -124.3 -131.6 -137.5 -142.1 -145.8 -148.8 -151.1 -153.0 -154.5 -155.6 -156.6 | -0.93 | 88 |
+| ss_3v0_85 | 20004 | -0.76 | 0.21 | -123.3 -144.2 -143.8 -142.0 -140.5 -139.2 -138.2 -137.5 -136.8 -136.4 -136.0 -135.7 -135.5 -135.3 -135.1 -135.0 | +0.11 | 86 |
+| ss_3v0_85 | 20005 | -0.17 | 0.21 | 37.2 54.0 65.8 75.2 82.8 88.8 93.5 97.3 100.3 102.7 104.6 106.1 107.3 108.2 108.9 109.5 | +0.59 | 82 |
+| ss_3v0_85 | 20006 | +0.03 | 0.22 | -248.7 -283.3 -285.2 -284.4 -283.5 -282.8 -282.2 -281.7 -281.4 -281.1 -280.9 -280.7 -280.6 -280.5 -280.4 -280.4 | +0.06 | 83 |
+| ss_3v0_85 | 20007 | -0.76 | 0.20 | 10.3 -1.2 -14.4 -25.1 -33.6 -40.4 -45.9 -50.3 -53.8 -56.6 -58.9 -60.7 -62.1 -63.3 -64.2 -65.0 | -0.75 | 81 |
+| ss_3v0_85 | 20008 | -0.95 | 0.21 | -156.2 -152.7 -138.0 -125.5 -115.5 -107.6 -101.4 -96.5 -92.6 -89.5 -87.0 -85.1 -83.5 -82.3 -81.4 -80.6 | +0.77 | 77 |
+| ss_3v0_m20 | 20001 | -0.17 | 0.30 | -19.5 22.0 54.2 76.7 92.7 104.0 111.9 117.5 121.5 124.3 126.2 127.6 128.6 129.2 129.7 130.0 | +0.34 | 97 |
+| ss_3v0_m20 | 20002 | stopped, timestep too small | | | | |
+| ss_3v0_m20 | 20003 | -0.37 | 0.30 | -78.3 -104.2 -115.8 -124.2 -130.2 -134.4 -137.4 -139.5 -140.9 -141.9 -142.6 -143.1 -143.4 -143.7 -143.8 -144.0 | -0.13 | 95 |
+| ss_3v0_m20 | 20004 | -0.56 | 0.32 | -138.9 -138.8 -125.0 -115.2 -108.7 -104.2 -101.1 -99.0 -97.5 -96.5 -95.9 -95.5 -95.1 -94.9 -94.7 -94.6 | +0.10 | 96 |
+| ss_3v0_m20 | 20005 | -0.17 | 0.31 | 27.3 45.8 58.1 66.3 72.0 76.0 78.7 80.6 82.0 82.9 83.5 83.9 84.2 84.5 84.6 84.7 | +0.12 | 89 |
+| ss_3v0_m20 | 20006 | +0.02 | 0.34 | -263.2 -272.8 -258.1 -247.6 -240.8 -236.3 -233.4 -231.4 -230.1 -229.3 -228.7 -228.3 -228.1 -227.9 -227.8 -227.7 | +0.08 | 92 |
+| ss_3v0_m20 | 20007 | -0.56 | 0.29 | 20.9 0.2 -17.3 -30.2 -39.4 -45.9 -50.5 -53.8 -56.1 -57.7 -58.9 -59.7 -60.3 -60.7 -61.0 -61.2 | -0.20 | 89 |
+| ss_3v0_m20 | 20008 | -0.76 | 0.31 | -143.6 -125.5 -104.4 -89.9 -79.9 -73.0 -68.3 -65.0 -62.8 -61.2 -60.1 -59.3 -58.8 -58.4 -58.2 -58.0 | +0.17 | 88 |
+| ff_3v6_m20 | 20001 | +0.15 | 0.28 | 20.0 39.3 54.9 71.5 84.4 93.8 100.6 105.6 109.2 111.7 113.6 115.0 115.9 116.7 117.2 117.6 | +0.41 | 101 |
+| ff_3v6_m20 | 20002 | -0.65 | 0.33 | -217.9 -250.6 -251.7 -244.2 -237.9 -233.5 -230.5 -228.5 -227.1 -226.2 -225.6 -225.2 -224.9 -224.8 -224.6 -224.5 | +0.11 | 101 |
+| ff_3v6_m20 | 20003 | -0.85 | 0.26 | -121.0 -139.1 -142.1 -138.5 -135.1 -132.6 -130.6 -129.2 -128.2 -127.4 -126.9 -126.5 -126.2 -126.0 -125.8 -125.6 | +0.16 | 101 |
+| ff_3v6_m20 | 20004 | -1.42 | 0.29 | -134.8 -150.5 -148.4 -140.4 -133.9 -129.1 -125.7 -123.3 -121.6 -120.4 -119.5 -118.9 -118.4 -118.1 -117.9 -117.7 | +0.20 | 99 |
+| ff_3v6_m20 | 20005 | -0.05 | 0.27 | 35.5 39.7 41.4 47.6 52.9 56.9 59.7 61.8 63.3 64.4 65.2 65.8 66.2 66.5 66.7 66.9 | +0.21 | 103 |
+| ff_3v6_m20 | 20006 | -0.65 | 0.27 | -260.0 -280.3 -272.1 -257.8 -246.3 -237.9 -231.7 -227.2 -223.9 -221.5 -219.8 -218.5 -217.5 -216.8 -216.3 -215.9 | +0.42 | 102 |
+| ff_3v6_m20 | 20007 | -1.23 | 0.27 | 38.8 9.5 -17.7 -33.6 -44.5 -52.4 -58.2 -62.4 -65.5 -67.7 -69.4 -70.5 -71.4 -72.1 -72.5 -72.8 | -0.29 | 95 |
+| ff_3v6_m20 | 20008 | -1.42 | 0.26 | -111.3 -111.6 -103.9 -91.8 -82.0 -74.7 -69.3 -65.4 -62.5 -60.3 -58.7 -57.6 -56.7 -56.1 -55.7 -55.3 | +0.39 | 97 |
