@@ -1,7 +1,7 @@
 * comparator offset after power-up
 .include $ROOT/circuits/comparator.spice
 .options method=gear reltol=1e-4 gmin=1e-15
-* In runs whose operating point falls back to a transient one, the pixel's floating nodes drain as
+* In runs whose gmin stepping fails at the operating point, the pixel's floating nodes drain as
 * through the default gmin, 1 pS: 1 mV/us on the floating diffusion. At 1 fS they stay still.
 .func cnt(t) = floor(t/2e-8)
 * input moves to the next count's value 8 ns into a count, in the reset phase, over 0.2 ns
