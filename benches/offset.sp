@@ -1,6 +1,8 @@
 * comparator offset after power-up
 .include $ROOT/circuits/comparator.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
+* In runs whose gmin stepping fails at the operating point, the pixel's floating nodes drain as
+* through the default gmin, 1 pS: 1 mV/us on the floating diffusion. At 1 fS they stay still.
 .func cnt(t) = floor(t/2e-8)
 * input moves to the next count's value 8 ns into a count, in the reset phase, over 0.2 ns
 .func blend(t) = min(max((t - 2e-8*floor(t/2e-8) - 8e-9)/2e-10, 0), 1)
