@@ -8,6 +8,8 @@ from gencolumn.record import RecordError, intervals, read_wrdata, rising_edges, 
 
 CODE_BITS = 12
 PRE_RUN_COUNTS = 20
+# counted compares of the reset and the signal read, as the logic counts them
+READ_COUNTS = (64, 128)
 COLUMNS = ("col", "ramp", "vg", "comp", "cmpin", "irun", "ihold", "pre", "valid", "vdda", "vddl") + tuple(
     f"code{bit}" for bit in range(CODE_BITS))
 
@@ -40,12 +42,17 @@ def check_start(time, ramp, col, start, period):
         raise RecordError(f"ramp below col one count into the read at {start:g}")
 
 
-def counted_ends(boundaries, start, end):
-    """Ends of the counted compares of a read, after its pre-run."""
+def counted_ends(boundaries, start, end, counts):
+    """Ends of the pre-run and of the counted compares of a read.
+
+    The ramp runs on after a read, so a crossing after the read's last counted compare is
+    one that the logic clips, and it is not looked for."""
     ends = [edge for edge in boundaries if start < edge <= end + 1e-12]
     if len(ends) <= PRE_RUN_COUNTS:
         raise RecordError(f"read at {start:g} ends within its pre-run")
-    return ends[PRE_RUN_COUNTS - 1:]
+    if len(ends) < PRE_RUN_COUNTS + counts:
+        raise RecordError(f"read at {start:g} ends before its {counts} counted compares")
+    return ends[PRE_RUN_COUNTS - 1:PRE_RUN_COUNTS + counts]
 
 
 def column_at_decision(time, col, ends, counts):
@@ -105,7 +112,8 @@ def counts_before_crossing(samples):
     if not samples or not samples[0]:
         raise RecordError("the comparator read low in the first count of a read")
     if all(samples):
-        raise RecordError("the comparator never read low in a read")
+        raise RecordError(f"the comparator never read low in the {len(samples)} counted "
+                          "compares of a read, so the logic clips it")
     return samples.index(False)
 
 
@@ -167,8 +175,9 @@ def measure(path):
     across = ramp - columns["vg"]
     distance = ramp - col
     crossings, steps, trips, lsbs, output_drops = [], [], [], [], []
-    for start, end in ((reset_start, reset_end), (signal_start, signal_end)):
-        ends = counted_ends(boundaries, start, end)
+    for start, end, read_counts in ((reset_start, reset_end, READ_COUNTS[0]),
+                                    (signal_start, signal_end, READ_COUNTS[1])):
+        ends = counted_ends(boundaries, start, end, read_counts)
         counts = counts_before_crossing(decided_counts(time, comp, vddl / 2, ends))
         crossings.append(counts)
         steps.append(column_at_decision(time, col, ends, counts))

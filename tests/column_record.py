@@ -14,7 +14,7 @@ def make_record(path, reset_gap_lsb=PRE_RUN + 12.5, signal_lsb=102.4, code=None,
                 counts=280, drop_columns=(), truncate_at=None, signal_slope=1.0,
                 load_bend=0.0, powerup_pulse=False, start_kick=0.0, count_kick=0.0,
                 signal_kick=None, col_follow=0.0, reset_trip=0.0, signal_trip=0.0,
-                preamp_sign=1.0):
+                preamp_sign=1.0, run_on=0):
     per_count = round(PERIOD / STEP)
     index = np.arange(counts * per_count)
     time = index * STEP
@@ -25,7 +25,7 @@ def make_record(path, reset_gap_lsb=PRE_RUN + 12.5, signal_lsb=102.4, code=None,
     second = 100
     hold = ((count >= 8) & (count < 16)) | ((count >= second + 8) & (count < second + 16))
     run = (((count >= 16) & (count < 16 + PRE_RUN + 64))
-           | ((count >= second + 16) & (count < second + 16 + PRE_RUN + 128)))
+           | ((count >= second + 16) & (count < second + 16 + PRE_RUN + 128 + run_on)))
     if powerup_pulse:
         # a hold pulse and a run passed by the shifters while the supplies ramp
         hold |= (count >= 1) & (count < 2)
@@ -59,7 +59,8 @@ def make_record(path, reset_gap_lsb=PRE_RUN + 12.5, signal_lsb=102.4, code=None,
     preamp = np.where(compare, output * phase * 3, output)
     comp_high = output > 0
     if code is None:
-        ends = np.arange(1, counts) * PERIOD - 0.1e-9
+        # read ahead of the boundary by more than the record's step, as the logic samples
+        ends = np.arange(1, counts) * PERIOD - 0.3e-9
         sampled = np.interp(ends, time, comp_high.astype(float)) > 0.5
         in_reset = (ends > (16 + PRE_RUN) * PERIOD) & (ends <= (16 + PRE_RUN + 64) * PERIOD)
         in_signal = ((ends > (second + 16 + PRE_RUN) * PERIOD)

@@ -175,3 +175,28 @@ def test_preamp_output_of_the_wrong_sign_fails(tmp_path):
     make_record(path, preamp_sign=-1.0)
     with pytest.raises(RecordError, match="does not fall"):
         measure(path)
+
+
+def test_ramp_running_on_after_the_read_is_not_counted(tmp_path):
+    # the ramp runs on between rows; a crossing inside the read is found as before
+    path = tmp_path / "column.dat"
+    make_record(path, run_on=10)
+    figures = measure(path)
+    assert figures["signal_crossing"] == 115
+    assert figures["code"] == 102
+
+
+def test_signal_read_crossing_after_its_counted_compares_fails(tmp_path):
+    # 12.5 + 118 LSB put the crossing at count 130 of a 128-count read, which the logic
+    # clips; the ramp running on must not supply the crossing
+    path = tmp_path / "column.dat"
+    make_record(path, signal_lsb=118, run_on=10, code=103)
+    with pytest.raises(RecordError, match="clips"):
+        measure(path)
+
+
+def test_signal_read_shorter_than_its_counts_fails(tmp_path):
+    path = tmp_path / "column.dat"
+    make_record(path, run_on=-5)
+    with pytest.raises(RecordError, match="before its 128 counted"):
+        measure(path)
