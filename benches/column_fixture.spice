@@ -40,10 +40,12 @@ Vpk pk_s 0 pwl(0 0 {tsig-260n} 0 {tsig-259.8n} 1 {tsig-110n} 1 {tsig-109.8n} 0)
 Bpk pd 0 i=v(pk_s)*{qpk*1e-15/150n}
 
 * black-level loop of the chip: samples the column after pixel reset, holds it plus 25 mV
-* It samples in the integrator's hold step, counts 10 to 13 of the row: before the row the
-* ramp stalls far below the column, whose switched comparator input pulls it about 10 mV low.
+* Before the row the ramp stalls far below the column, whose switched comparator input pulls
+* it about 10 mV low, so a second sample in the integrator's short step, counts 4 to 6.5 of
+* the row, takes the column with the ramp near vstart; vstart settles before the step ends.
 Ebl col_copy 0 col 0 1
-Vbl bl_s 0 pwl(0 0 {trow+200n} 0 {trow+200.1n} 1 {trow+260n} 1 {trow+260.1n} 0)
+Vbl bl_s 0 pwl(0 0 {trow-120n} 0 {trow-119.9n} 1 {trow-60n} 1 {trow-59.9n} 0
++ {trow+80n} 0 {trow+80.1n} 1 {trow+130n} 1 {trow+130.1n} 0)
 Sbl col_copy bl_hold bl_s 0 sample
 .model sample sw vt=0.5 vh=0.1 ron=1k roff=1e12
 Cbl bl_hold 0 1p
