@@ -12,7 +12,9 @@ Moving the pixel's reset 300 ns earlier let the column settle before the sample,
 
 ## The fix
 
-The fixture now samples the column in the integrator's hold step, counts 10 to 13 of the row, where the ramp sits at vstart as it does at the start of each read. vstart moves to its new level there, and the hold step's last three counts bring the plate and the ramp-side capacitor to it through the source's 1 kOhm. The pixel's reset stays 540 ns before the row.
+We first moved the sample into the integrator's hold step, counts 10 to 13 of the row. That put the gap right, but at ss_3v0_m20 vstart then fell by 150 mV inside the row (from the hold's start value to the column), after the short step had charged the ramp-side capacitor to the old level, and the OTA's virtual ground crept up by 7 mV through the whole reset read. The code came out 2.4 LSB off the step there (the row h below).
+
+The fixture now samples twice: before the row, 420 to 480 ns after the pixel's reset, as before; and again in the integrator's short step, counts 4 to 6.5 of the row, where the ramp has risen to vstart and the column has returned to its level in the reads. vstart then moves by a few millivolts only, and settles through the source's 1 kOhm before the short step ends, so the ramp-side capacitor is charged to its final level. The pixel's reset stays 540 ns before the row.
 
 ## Runs
 
@@ -24,3 +26,13 @@ The fixture now samples the column in the integrator's hold step, counts 10 to 1
 | sample before the row, reset 240 ns before it (CI run of 382ecb2) | tt_3v3_27 | 102 | 99.16 | 0.086 | 16 / 118 |
 | sample before the row, reset 540 ns before it | tt_3v3_27 | 102 | 99.20 | 0.135 | 1 / 103 |
 | sample before the row, reset 540 ns before it | ss_3v0_m20 | 104 | 100.14 | 0.531 | 7 / 111 |
+| sample in the hold step (h) | tt_3v3_27 | 102 | 99.22 | 0.153 | 12 / 114 |
+| sample in the hold step (h) | ss_3v0_m20 | 101 | 100.08 | 2.399 | 19 / 120 |
+| sample in the hold step (h) | ss_3v0_85 | 101 | 98.59 | 0.875 | 15 / 116 |
+| sample in the hold step (h) | ff_3v6_m20 | 103 | 100.03 | 0.475 | 9 / 112 |
+| two samples, the second in the short step (as built) | tt_3v3_27 | 102 | 99.22 | 0.147 | 9 / 111 |
+| two samples, the second in the short step (as built) | ss_3v0_85 | 102 | 98.57 | 0.143 | 8 / 110 |
+| two samples, the second in the short step (as built) | ff_3v6_m20 | 102 | 99.98 | 0.469 | 9 / 111 |
+| two samples, the second in the short step (as built) | ss_3v0_m20 | stopped | | | |
+
+With the fixture as built the reset read crosses 8 or 9 counts after the pre-run at three corners. At ss_3v0_m20 the run stopped with 'timestep too small' at 6.487 us, inside the latch decision at the reset read's crossing, with about 4 mV at the preamp's output (about 0.2 mV at its input); this is the stop listed in signoff/pending as latch-timestep, and the function rows at that corner stand in signoff/pending with it.
