@@ -36,3 +36,5 @@ The fixture now samples twice: before the row, 420 to 480 ns after the pixel's r
 | two samples, the second in the short step (as built) | ss_3v0_m20 | stopped | | | |
 
 With the fixture as built the reset read crosses 8 or 9 counts after the pre-run at three corners. At ss_3v0_m20 the run stopped with 'timestep too small' at 6.487 us, inside the latch decision at the reset read's crossing, with about 4 mV at the preamp's output (about 0.2 mV at its input); this is the stop listed in signoff/pending as latch-timestep, and the function rows at that corner stand in signoff/pending with it.
+
+The same deck at ss_3v0_m20 with reltol 3e-4, the next setting of the tolerance study, ran through: code 104 for a 100.13 mV step, 0.555 LSB, crossings 11 and 115, trip 0.039 and 0.035 mV, lsb_change_pct -0.034 % (scratch worktree of 4038747, schematic). So the stop is not in the circuit's conversion but in where the simulator's steps meet a slow latch decision.
