@@ -27,7 +27,7 @@ The comparator saw its two inputs through very different impedances. On the colu
 | tt_3v3_27 | 50 mV | 50 | 49.07 | 0.526 | 16 / 66 | 0.071 / 0.068 | -0.003 | -0.045 | 0.673 |
 | ff_3v0_85 | 100 mV | 100 | 98.35 | 0.515 | 5 / 105 | 0.085 / 0.077 | -0.007 | -0.032 | 0.783 |
 
-Crossings count from the end of the pre-run. The trip is now under 0.1 mV in both reads and moves by under 0.01 mV between them, against 2.9 and 4.5 mV before. Every code error is within the 1.5 LSB of function_typical; what is left is the crossings' quantization, as a whole code is judged against a step that is not whole.
+Crossings count from the end of the pre-run. These runs use the fixture's earlier black-level sample, taken once before the row; the note on where the black-level loop samples the column gives the runs with the fixture as built. The trip is now under 0.1 mV in both reads and moves by under 0.01 mV between them, against 2.9 and 4.5 mV before. Every code error is within the 1.5 LSB of function_typical; what is left is the crossings' quantization, as a whole code is judged against a step that is not whole.
 
 At the fast, hot, low-supply crossing the reset read crosses 5 counts after the pre-run, 25 counts after the ramp departs, so its lag has settled; the signal read of a 100 mV step crosses at count 105 of 128. Before the pre-run the reset read crossed at count 4 with the lag still building.
 
