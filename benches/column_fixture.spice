@@ -12,11 +12,13 @@ Rd drive out 1k
 .ends
 
 .param tcal_end={trow+950n}
+* pixel reset falls 540 ns before the row, or at 200 ns in the power bench's short hold-off
+.param tpix={max(trow-540n, 200n)}
 .csparam tcal_end={tcal_end}
 
 * The replicas' reset falls with the main pixel's, as their column level still moves with the bias.
 .if (cal == 1)
-Xcal qm packet_replicas trst={trow-540n} tcal={trow+190n}
+Xcal qm packet_replicas trst={tpix} tcal={trow+190n}
 .else
 
 * supplies
@@ -28,7 +30,7 @@ Vpixs vpixs 0 pwl(0 0 100n 3.3)
 Rpix vpixs vpix 50
 Vsel sel_s 0 pwl(0 0 100n 3.3)
 Rsel sel_s sel 1k
-Vrst rst_s 0 pwl(0 0 100n 3.3 {trow-540n} 3.3 {trow-539.8n} 0)
+Vrst rst_s 0 pwl(0 0 100n 3.3 {tpix} 3.3 {tpix+0.2n} 0)
 Rrst rst_s rst 1k
 Vtx tx_s 0 pwl(0 0 100n 3.3 150n 3.3 150.2n 0 {tsig-260n} 0 {tsig-259.8n} 3.3 {tsig-110n} 3.3 {tsig-109.8n} 0)
 Rtx tx_s tx 1k
