@@ -19,30 +19,34 @@ gencolumn is a column-readout macro for a CMOS image sensor on IHP SG13G2. It co
 
 ## Results
 
-The figures below are from schematic runs in ngspice with estimated wire loads and junction areas; none comes from the model or from an extracted layout, since neither is built yet. Each names its bench, a bench of `signoff/gencolumn.toml`, and the corners it ran at. Every figure is from one whole `signoff run` of this configuration, made by `.ci/run` in a clean clone of commit b1db9b5 with an empty HOME on an 8-core machine; the whole `.ci/run` took 23 minutes and about 144 CPU-minutes of user time. CPU times are ngspice's transient time for one run of the bench at one corner, on one thread, read from the run folders, with most of the eight cores busy (see the note on the column's run time).
+The figures below are from schematic runs in ngspice with estimated wire loads and junction areas; none comes from the model or from an extracted layout, since neither is built yet. Each names its bench, a bench of `signoff/gencolumn.toml`, and the corners it ran at. Unless a row says otherwise, every figure is from one whole `signoff run` of this configuration, made by `.ci/run` in a clean clone of commit 4038747 with an empty HOME on an 8-core machine; the whole `.ci/run` took 44 minutes and 226 CPU-minutes of user time, over the plan's budget of about 200 (see signoff/pending). CPU times are ngspice's transient time for one run of the bench at one corner, on one thread, read from the run folders, with most of the eight cores busy.
 
 | Row | Figure | Limit | Result | Bench, corners | CPU per run |
 |---|---|---|---|---|---|
-| function_typical | code_error_lsb | 1.5 LSB | 1.60 LSB (unmet): code 105 for a 100.36 mV step, crossings at counts 10 and 115 | column, tt_3v3_27 | 11.1 min |
-| function | code_error_lsb | 2.0 LSB | 1.38 LSB at ss_3v0_85, 0.28 LSB at ss_3v0_m20, 1.10 LSB at ff_3v6_m20 | column, every corner | 10.8 to 12.0 min |
-| slope_agreement (own row) | lsb_change_pct | within 0.2 % | -0.28 % at tt_3v3_27, +0.33 % at ss_3v0_85, +0.25 % at ss_3v0_m20, +2.9 % at ff_3v6_m20 (unmet) | column, every corner | with the above |
-| resolution | step_mv | 0.5 mV | 0.1 mV at every corner (the smallest step tried); the stretch row's 0.3 mV is met | resolution | 2.7 to 3.0 min |
-| overdrive_recovery | recovery_mv | 1.0 mV | 0.6 mV at every corner | overdrive | 0.9 to 1.2 min |
-| offset | offset_mv | 2.0 mV | 0.1 to 1.3 mV over 8 samples at every corner | offset, fixed-seed mismatch | 1.4 to 1.8 min a sample |
-| gain_trimmed | gain_error_pct | 1 % | within at 11 of 12 points: worst +0.60 % at tt_3v3_27 (word 15), -0.42 % at ss_3v0_85 (word 16); at ff_3v6_m20 (word 14) 0.25 to 0.58 %, and 1.30 % at 85 C and 3.6 V (unmet) | trim, three process corners at 3.0 and 3.6 V, -20 and 85 C | under 1 min a point, with its share of the corner's word run (its decks print no CPU time; wall time from the run folders) |
-| noise | cds_noise_uv | 350 uV | 617 to 832 uV (unmet), 717.5 uV at tt_3v3_27; the stretch row's 200 uV is missed too | noise, every corner, estimate from .noise | about 5 s |
-| power | power_mw | 0.6 mW | 0.519 mW at tt_3v3_27 | power | 16.5 min: the logic deck 13.0 and the column deck 3.5, side by side |
-| ota_stability | ota_phase_margin_deg | 60 deg | 70.1 to 72.3 deg | stability, every corner | about 12 s |
-| cmfb_stability | cmfb_phase_margin_deg | 45 deg | 59.4 to 75.6 deg | stability, every corner | with the above |
-| reference_stability | reference_phase_margin_deg | 45 deg | 64.5 to 65.8 deg | stability, every corner | with the above |
-| startup | settle_us | 2 us | 0.67 to 1.85 us | startup, every corner | about 3 s |
+| function_typical | code_error_lsb | 1.5 LSB | 0.147 LSB: code 102 for a 99.22 mV step, crossings at counts 9 and 111 after the pre-run | column, tt_3v3_27 | 14.0 min |
+| function | code_error_lsb | 2.0 LSB | 0.143 LSB at ss_3v0_85, 0.469 LSB at ff_3v6_m20; no figure at ss_3v0_m20, where the run stops in a latch decision (open) | column, every corner | 13.4 to 16.5 min |
+| slope_agreement (own row) | lsb_change_pct | within 0.2 % | -0.038 % at tt_3v3_27, +0.131 % at ss_3v0_85, +0.157 % at ff_3v6_m20; none at ss_3v0_m20 (open) | column, every corner | with the above |
+| trip, trip_shift (own rows) | trip_mv, trip_shift_mv | 1 mV; within 0.3 mV | at most 0.093 mV; -0.006 to -0.008 mV; none at ss_3v0_m20 (open) | column, every corner | with the above |
+| resolution | step_mv | 0.5 mV | 0.1 mV at every corner (the smallest step tried); the stretch row's 0.3 mV is met | resolution | 2.2 to 2.5 min |
+| overdrive_recovery | recovery_mv | 1.0 mV | 0.45 mV at every corner | overdrive | 0.8 to 0.9 min |
+| offset | offset_mv | 2.0 mV | 0.02 to 1.78 mV over 8 samples at every corner (worst ff_3v6_m20, sample 8) | offset, fixed-seed mismatch | 1.6 to 2.0 min a sample |
+| gain_trimmed | gain_error_pct | 1 % | 0.03 to 0.54 % at all 12 points (worst ss_3v0_85, 85 C, 3.0 V) | trim, three process corners at 3.0 and 3.6 V, -20 and 85 C | its decks print no CPU time |
+| noise | cds_noise_uv | 350 uV | 364.3 to 417.8 uV (unmet), 388.1 uV at tt_3v3_27; the stretch row's 200 uV is missed too | noise, every corner, estimate from .noise | 1.1 to 1.2 min |
+| power | power_mw | 0.6 mW | 0.501 mW at tt_3v3_27 in this run, whose column line was off; 0.511 mW in the rerun below | power | 17.3 min: the logic deck and the column deck side by side |
+| ota_stability | ota_phase_margin_deg | 60 deg | 86.0 to 86.9 deg | stability, every corner | under 1 min |
+| cmfb_stability | cmfb_phase_margin_deg | 45 deg | 53.5 to 58.6 deg | stability, every corner | with the above |
+| reference_stability | reference_phase_margin_deg | 45 deg | 64.4 to 65.7 deg | stability, every corner | with the above |
+| startup | settle_us | 2 us | 1.39 to 1.81 us | startup, every corner | seconds |
 | logic_reset | unknown_outputs | 0 | 0 | logic, Icarus | about 1 s |
-| driver_gaps (own row) | gap_min_ns | at least 0.2 ns | 0.29 ns at ss_3v0_m20, 3.6 V and 1.08 V; up to 0.35 ns at the other pairings | phase_driver | about 20 s |
-| ramp_restart (own row) | start_error_mv | within 10 mV | 5.2 to 7.6 mV at every corner | ramp | 1.7 to 1.9 min |
+| driver_gaps (own row) | gap_min_ns | at least 0.2 ns | 0.29 ns at ss_3v0_m20, 3.6 V and 1.08 V; up to 0.35 ns at the other pairings | phase_driver | 0.2 min |
+| ramp_restart (own row) | start_error_mv | within 3 mV | 0.43 to 0.49 mV at every corner | ramp | 2.6 to 3.2 min |
+| dac_ripple (own row) | step_max_lsb | 0.1 LSB | 0.003 to 0.008 LSB at every corner | ramp | with the above |
 | inl, dnl, model_agreement | | | not built: they need the model | | |
 | logic_bench, logic_slack, logic_route | | | not built: the logic's own bench and flow | | |
 
-The code error compares a whole code with a step that is not whole, so it may be up to one LSB where the crossings fall within their counts. The step is the column averaged over the count in which the comparator first decides low, in each read (see the note on the column code error). The code sits about +0.5 LSB above the step at every corner, which costs function_typical its margin at tt_3v3_27; its cause is not found yet. The column's LSB is the drop per count across C_int, because the ramp output bends with the comparator's load while the code follows the charge on C_int; the ramp output's own drop is printed beside it (see the note on the ramp's load bend). The power figure is 0.391 mW of vdda, 0.016 mW of column current from the pixel supply and 0.001 mW of vddl in the analog blocks, over 32 counts of a signal read, and 0.111 mW of logic cells at transistor level over 8 counts of a reset read. The trim bench holds the ramp alone and drives its switch lines from sources timed with the phase driver's delays; that reads word 15's drop 0.41 % above the driver's at tt_3v3_27, which is enough to move the word at ff_3v6_m20 (see the note on the trim bench's strobes).
+The column bench runs at reltol 5e-4, which a study of four settings chose (see the note on the column bench's tolerance). The code error compares a whole code with a step that is not whole, so it may be up to one LSB where the crossings fall within their counts. The step is the column averaged over the count in which the comparator first decides low, in each read. Each read opens with a 20-count pre-run, and the crossings count from its end. The comparator's trip, ramp minus column where the preamp's output crosses zero, is under 0.1 mV in both reads since the 5 pF input capacitors went in (see the note on the comparator's input capacitors). At ss_3v0_m20 the column bench stops with 'timestep too small' inside a slow latch decision at the reset read's crossing; the same deck at reltol 3e-4 runs through there with 0.555 LSB (see the note on where the black-level loop samples the column). A row draws 0.6 to 1.1 pC from vstart, both resets included (column bench, scratch runs).
+
+In the run above the power bench's pixel reset fell before time zero, as the fixture's earlier reset time did not fit the bench's 2-count hold-off, so its column line drew no current: 0.399 mW of vdda, 0.002 mW of vddl in the analog blocks and 0.100 mW of logic cells. The fixture now keeps the reset at 200 ns or later, and `signoff sim signoff/gencolumn.toml power --corner tt_3v3_27` at commit 201b7d0 then gave 0.511 mW: 0.396 mW of vdda, 0.013 mW of column line from the pixel supply, 0.001 mW of vddl in the analog blocks and 0.100 mW of logic cells, over 32 counts of a signal read and 8 counts of a reset read. The column bench at tt_3v3_27 gave the same figures with and without this change.
 
 Every row not met, and every part of the specification not built yet, stands in `signoff/pending` with its reason.
 
