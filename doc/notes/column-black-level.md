@@ -38,3 +38,7 @@ The fixture now samples twice: before the row, 420 to 480 ns after the pixel's r
 With the fixture as built the reset read crosses 8 or 9 counts after the pre-run at three corners. At ss_3v0_m20 the run stopped with 'timestep too small' at 6.487 us, inside the latch decision at the reset read's crossing, with about 4 mV at the preamp's output (about 0.2 mV at its input); this is the stop listed in signoff/pending as latch-timestep, and the function rows at that corner stand in signoff/pending with it.
 
 The same deck at ss_3v0_m20 with reltol 3e-4, the next setting of the tolerance study, ran through: code 104 for a 100.13 mV step, 0.555 LSB, crossings 11 and 115, trip 0.039 and 0.035 mV, lsb_change_pct -0.034 % (scratch worktree of 4038747, schematic). So the stop is not in the circuit's conversion but in where the simulator's steps meet a slow latch decision.
+
+## The power bench
+
+The power bench shares the fixture but starts its row after a 2-count hold-off, 477 ns in, so a reset 540 ns before the row fell before time zero. In the clean-clone CI run of 4038747 its pixel therefore never came out of reset properly and the column line drew nothing (0.501 mW in all). The fixture now lets the reset fall 540 ns before the row or at 200 ns, whichever is later. The power bench at tt_3v3_27 then gave 0.511 mW with 0.013 mW of column line (`signoff sim`, commit 201b7d0, schematic), and the column bench at tt_3v3_27 gave the same figures as before the change.
