@@ -33,7 +33,7 @@ save col vstart comp_out in_cmp xcol.irun xcol.ihold xcol.rampout xcol.xramp.vg 
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 tran 0.25n $&tstop 0 0.5n uic
 rusage trantime traniter tranpoints
-* charge that a row draws from vstart, from a ramp left 1 V low
+* charge that a row draws from vstart in both resets, after a hold-off that leaves the ramp low
 meas tran vstart_charge integ vvs#branch from=$&trow to=$&tsig
 let vstart_charge_pc = vstart_charge * 1e12
 print vstart_charge_pc
