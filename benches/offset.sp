@@ -6,12 +6,11 @@
 .func cnt(t) = floor(t/2e-8)
 * input moves to the next count's value 8 ns into a count, in the reset phase, over 0.2 ns
 .func blend(t) = min(max((t - 2e-8*floor(t/2e-8) - 8e-9)/2e-10, 0), 1)
-* zero, the sweep, then +3 mV held for five of the ramp side's time constants
-.func step(n) = n < 256 ? 0 : (n < 290 ? -3.6e-3 + 2e-4*(n - 256) : 3e-3)
+* zero, the sweep, then +3 mV held for six of the ramp side's time constants
+.func step(n) = n < 256 ? 0 : (n < 360 ? -10.4e-3 + 2e-4*(n - 256) : 3e-3)
 * supplies ramp from 0
 Vdd vdda 0 pwl(0 0 100n {vdd})
 Vdl vddl 0 pwl(0 0 100n {vddl})
-Vsc vscs 0 pwl(0 0 100n 1.6)
 * phases, 20 ns count, 0.4 ns gaps, 0.15 ns edges
 Vcmp pcmp 0 pulse(0 {vdd} 0.125n 0.15n 0.15n 6.117n 20n)
 Vcmpb pcmpb 0 pulse({vdd} 0 0.125n 0.15n 0.15n 6.117n 20n)
@@ -50,7 +49,6 @@ Vtx tx_s 0 pwl(0 0 100n 3.3 150n 3.3 150.2n 0)
 Rtx tx_s tx 1k
 Cpd pd 0 2f
 Xpix col pd pxr tx sel vpix 0 pixel
-Isink vdda ib_sink 1u
 Xsink col ib_sink 0 column_sink
 * the pixel holds 1 pF of the line
 Cline col 0 1.5p
@@ -67,26 +65,30 @@ Clvl lvl 0 10p
 Br rs 0 v=v(lvl) + step(cnt(time)) + (step(cnt(time) + 1) - step(cnt(time)))*blend(time)
 Rr rs ramp 16.7k
 
-* bias
-Ipre vdda ib_pre 1u
-Iaux vdda ib_aux 1u
-Rsc vscs vsc 10k
+* bias as the column connects it; the OTA and reference currents into diodes
+Xbias vdda 0 ib_sink ib_pre ib_aux ib_ota ib_ref vcm vsc bias
+Xdota ib_ota ib_ota 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xdref ib_ref ib_ref 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cw_vcm vcm 0 10f
+Cw_vsc vsc 0 10f
 
 Xc vdda vddl 0 col ramp ib_pre ib_aux vsc cmp cmp_b rst rst_b off off_b smp smp_b shr shr_b hrst hrst_b comp_out comparator
 * logic input
 Cl comp_out 0 5f
 .control
-save v(comp_out) v(vddl) v(rs) v(lvl) v(xc.trp) v(xc.trn) v(xc.ip) v(xc.in)
-tran 0.5n 6200n
+save v(comp_out) v(vddl) v(rs) v(lvl) v(xc.trp) v(xc.trn) v(xc.ip) v(xc.in) v(xc.hp) v(xc.hn) v(vsc)
+tran 0.5n 7760n
 let comp = v(comp_out)
 let vddl = v(vddl)
 let inp = v(rs) - v(lvl)
 let corr = v(xc.trp) - v(xc.trn)
 let pin = v(xc.in) - v(xc.ip)
 let lvl = v(lvl)
+let hcm = (v(xc.hp) + v(xc.hn))/2
+let vsc = v(vsc)
 set wr_singlescale
 set wr_vecnames
-wrdata decisions.txt comp vddl inp corr pin lvl
+wrdata decisions.txt comp vddl inp corr pin lvl hcm vsc
 rusage trantime traniter tranpoints
 .endc
 .end

@@ -24,16 +24,16 @@ CENTER_SPAN = (-0.9e-3, 0.9e-3)
 OVERDRIVE = 0.5
 OVERDRIVE_TESTS = (0.25e-3, 0.5e-3, 0.75e-3, 1.0e-3, 1.5e-3, 2.0e-3, 3.0e-3)
 OFFSET_COUNTS = 256
-# The ramp side lags the sweep by about 4 counts and at first falls from zero, so the sweep starts
-# low enough that, once it rises, the preamp still sees about -2.5 mV.
-OFFSET_SWEEP = (-3.6e-3, 0.2e-3)
-OFFSET_SWEEP_COUNTS = 34
+# The ramp side lags the sweep by about 4 counts and at first falls from zero, so a sweep from
+# -10.4 mV reads any trip from about -9 to +10 mV as a figure.
+OFFSET_SWEEP = (-10.4e-3, 0.2e-3)
+OFFSET_SWEEP_COUNTS = 104
 # held after the sweep until the ramp side has settled, for the fraction that the preamp sees
 OFFSET_HELD = 3.0e-3
-OFFSET_HELD_COUNTS = 20
+OFFSET_HELD_COUNTS = 28
 # where the source difference is zero and where it is held, both settled
 ZERO_COUNTS = (232, 256)
-HELD_COUNTS = (306, 310)
+HELD_COUNTS = (384, 388)
 # preamp input difference read just before the strobe
 PREAMP_AT = 6.2e-9
 # a passive divider: the preamp cannot see more than the source difference
@@ -243,7 +243,17 @@ def offset_figures(record, decided, inputs):
     for number, value in enumerate(values, start=1):
         figures[f"correction_{number}"] = value * 1e3
     figures["column_level_v"] = float(sample(record["time"], record["lvl"], [first * COUNT])[0])
+    figures.update(hold_level(record))
     return figures
+
+
+def hold_level(record):
+    """Hold capacitors' common mode against vsc where the offset is read."""
+    moment = [OFFSET_COUNTS * COUNT]
+    common = float(sample(record["time"], record["hcm"], moment)[0])
+    reference = float(sample(record["time"], record["vsc"], moment)[0])
+    return {"hold_common_mode_v": common, "vsc_v": reference,
+            "hold_level_mv": (common - reference) * 1e3}
 
 
 def run(bench, folder):
@@ -255,7 +265,7 @@ def run(bench, folder):
         schedule = offset_schedule()
     else:
         raise RecordError(f"unknown bench {bench}")
-    required = ("comp", "vddl", "inp") + (("corr", "pin", "lvl") if bench == "offset" else ())
+    required = ("comp", "vddl", "inp") + (("corr", "pin", "lvl", "hcm", "vsc") if bench == "offset" else ())
     record = read_wrdata(Path(folder) / "decisions.txt", required)
     decided, inputs = decisions(record, 0, len(schedule))
     check_schedule(inputs, schedule)

@@ -13,8 +13,12 @@ def ideal(schedule, trip):
     return schedule > trip
 
 
-def write_record(folder, inputs, decided, corr=None, pin=None):
-    """A record with each count's input and comp_out held over the whole count."""
+def write_record(folder, inputs, decided, corr=None, pin=None, hold=(1.58, 1.60)):
+    """A record with each count's input and comp_out held over the whole count.
+
+    hold gives the hold capacitors' common mode and vsc, each a level or a function of time.
+    """
+    level = [value if callable(value) else (lambda time, value=value: value) for value in hold]
     rows = []
     for number, (value, high) in enumerate(zip(inputs, decided)):
         for offset in (0.05e-9, 3e-9, 10e-9, 19.95e-9):
@@ -23,9 +27,9 @@ def write_record(folder, inputs, decided, corr=None, pin=None):
             if corr is not None:
                 row.append(corr(time))
             if pin is not None:
-                row += [pin[number], 1.48]
+                row += [pin[number], 1.48, level[0](time), level[1](time)]
             rows.append(row)
-    names = "time comp vddl inp" + (" corr" if corr is not None else "") + (" pin lvl" if pin is not None else "")
+    names = "time comp vddl inp" + (" corr" if corr is not None else "") + (" pin lvl hcm vsc" if pin is not None else "")
     text = names + "\n" + "\n".join(" ".join(f"{field:.9e}" for field in row) for row in rows)
     (Path(folder) / "decisions.txt").write_text(text + "\n")
 
@@ -150,11 +154,11 @@ def geometric(beta, start=-8e-3, final=0.5e-3):
     return corr
 
 
-def offset_record(folder, trip, fraction=0.8, zero=0.2e-3, lag=4.0, beta=0.3):
+def offset_record(folder, trip, fraction=0.8, zero=0.2e-3, lag=4.0, beta=0.3, hold=(1.58, 1.60)):
     """A comparator that trips where its preamp sees trip times fraction, behind a lagging ramp side."""
     schedule = measure.offset_schedule()
     seen = lagged(schedule, lag)
-    write_record(folder, schedule, seen > trip, geometric(beta), zero + fraction * seen)
+    write_record(folder, schedule, seen > trip, geometric(beta), zero + fraction * seen, hold)
 
 
 @pytest.mark.parametrize("trip", [-1.1e-3, 0.7e-3])
@@ -169,6 +173,31 @@ def test_offset_run_from_a_record(tmp_path, trip):
     assert figures["loop_factor"] == pytest.approx(0.3, abs=0.005)
     assert figures["correction_16"] == pytest.approx(0.5 - 8.5 * 0.7 ** 16, abs=0.005)
     assert figures["column_level_v"] == pytest.approx(1.48)
+
+
+def test_hold_level_of_a_record(tmp_path):
+    offset_record(tmp_path, 0.3e-3, hold=(1.50, 1.60))
+    figures = measure.run("offset", tmp_path)
+    assert figures["hold_level_mv"] == pytest.approx(-100.0, abs=0.01)
+    assert figures["hold_common_mode_v"] == pytest.approx(1.50)
+    assert figures["vsc_v"] == pytest.approx(1.60)
+
+
+def test_hold_level_is_read_at_count_256(tmp_path):
+    """Hold and vsc both move; only their values where the offset is read count."""
+    moment = measure.OFFSET_COUNTS * measure.COUNT
+    offset_record(tmp_path, 0.3e-3, hold=(lambda time: 1.6 + 0.1 * (time > moment - 1e-9) - 0.2 * (time < 1e-6),
+                                          lambda time: 1.58 + 0.3 * (time > moment + 5e-9)))
+    assert measure.run("offset", tmp_path)["hold_level_mv"] == pytest.approx(120.0, abs=0.01)
+
+
+def test_offset_record_without_hold_level_fails(tmp_path):
+    offset_record(tmp_path, 0.3e-3)
+    path = tmp_path / "decisions.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-2]) for line in lines) + "\n")
+    with pytest.raises(RecordError, match="no column hcm, vsc"):
+        measure.run("offset", tmp_path)
 
 
 @pytest.mark.parametrize("fraction", [0.5, 0.95])
