@@ -22,8 +22,9 @@ Vsmp psmp 0 pulse(0 {vdd} 313.4583n 0.15n 0.15n 6.117n 320n)
 Vsmpb psmpb 0 pulse({vdd} 0 313.4583n 0.15n 0.15n 6.117n 320n)
 Vshr pshr 0 pulse(0 {vdd} 320.125n 0.15n 0.15n 6.117n 320n)
 Vshrb pshrb 0 pulse({vdd} 0 320.125n 0.15n 0.15n 6.117n 320n)
-Vhr phr 0 pwl(0 {vdd} 200n {vdd} 200.15n 0)
-Vhrb phrb 0 pwl(0 0 200n 0 200.15n {vdd})
+* The logic holds the hold reset until the compare phase of count 15, the first sample's count.
+Vhr phr 0 pwl(0 {vdd} 300.125n {vdd} 300.275n 0)
+Vhrb phrb 0 pwl(0 0 300.125n 0 300.275n {vdd})
 R1 pcmp cmp 500
 R2 pcmpb cmp_b 500
 R3 prst rst 500

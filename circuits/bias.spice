@@ -37,13 +37,15 @@ Xvd2 vcm_mid vcm_mid vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=
 Xvr1 vcm_raw vcm vss rppd w=0.5u l=100u b=0 ; 50k filter
 Xvf1 vcm vss cap_cmim w=18u l=18u ; about 0.5 pF
 
-* vsc, two stacked diodes
-Xvo2 mv2 vbp vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.29 uA, quarter unit
-Xvc2 vsc_raw vbpc mv2 vdda sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.29 uA, cascode
-Xvd3 vsc_raw vsc_raw vsc_mid vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.29 uA, upper diode
-Xvd4 vsc_mid vsc_mid vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.29 uA, lower diode
-Xvr2 vsc_raw vsc vss rppd w=0.5u l=100u b=0 ; 50k filter
-Xvf2 vsc vss cap_cmim w=18u l=18u ; about 0.5 pF
+* vsc, class-AB follower for the hold reset
+* The stack is fed from its own long PMOS, not from the core, so vsc stands within about 100 ns of the
+* supply ramp and does not carry the core's start-up overshoot into the hold capacitors.
+Xvs_src vsc_gn vss vdda vdda sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 uA at tt, gate on vss
+Xvs_dn vsc_gn vsc_gn vsc_mid vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; pull-up's vgs
+Xvs_dp vsc_gp vsc_gp vsc_mid vsc_mid sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pull-down's vsg, own well
+Xvs_db vsc_gp vsc_gp vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sets vsc near 1.6 V
+Xvs_pu vdda vsc_gn vsc vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 3x dn, 4.6 uA at tt, 5 pF in 100 ns
+Xvs_pd vss vsc_gp vsc vsc sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 3x dp, own well
 
 * wire est.
 Cvbp vbp vss 10f

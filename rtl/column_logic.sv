@@ -71,8 +71,6 @@ module column_logic #(
     assign ph_rst = ring[1];
     assign ph_off = ring[2];
 
-    assign hold_reset = ~rst_n;
-
     // per-count state
     state_t      state, state_next;
     logic [10:0] length, length_next;
@@ -202,6 +200,18 @@ module column_logic #(
             sample_en <= (divider == 4'd14);
             ref_en    <= (divider[2:0] == 3'd6);
         end
+
+    // The hold reset outlasts rst_n until the first sample, 15 counts on, so that the hold capacitors
+    // take vsc after the bias has come up even where rst_n rises at the end of the supply ramp.
+    logic hold_wait;
+
+    always_ff @(posedge ph_cmp or negedge reset_n)
+        if (!reset_n)
+            hold_wait <= 1'b1;
+        else if (divider == 4'd14)
+            hold_wait <= 1'b0;
+
+    assign hold_reset = ~rst_n | hold_wait;
 
     // The share enable is taken at the start of the reset phase, so it changes while ph_cmp is low.
     always_ff @(posedge ph_rst or negedge reset_n)

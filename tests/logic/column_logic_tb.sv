@@ -49,12 +49,16 @@ module column_logic_tb;
         end
     end
 
+    // hold reset released before the first sample, and only then
+    always @(posedge sc_sample) if (hold_reset !== 1'b0) begin failures++; $display("FAIL hold_reset high at a sample"); end
+    always @(negedge hold_reset) if (samples != 0) begin failures++; $display("FAIL hold_reset released after a sample"); end
+
     // rst_n low from time zero, with no edge, as at power-up
     initial begin
         #2;
         if (hold_reset !== 1'b1) begin failures++; $display("FAIL hold_reset low in reset"); end
         #50 rst_n = 1'b1;
-        #1 if (hold_reset !== 1'b0) begin failures++; $display("FAIL hold_reset high after reset"); end
+        #1 if (hold_reset !== 1'b1) begin failures++; $display("FAIL hold_reset low before the first sample"); end
         // start before the hold-off ends must be ignored
         start = 1'b1;
         #(20.0 * 100) start = 1'b0;
