@@ -1,5 +1,5 @@
 * bias and ramp reference start-up from a supply ramp
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 
 * supply ramp, 0.15 us
 Vsup vsup 0 pwl(0 0 50n 0 200n {vdd})

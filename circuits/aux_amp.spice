@@ -15,6 +15,12 @@ Xa5 trn trn vdda vdda sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 Xa6 trp trn vdda vdda sg13_hv_pmos w=0.9u l=4u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u ; 0.9 of the diode, gain near 35
 Xa7 trn trp vdda vdda sg13_hv_pmos w=0.9u l=4u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u ; 0.9 of the diode, gain near 35
 
+* triode gate filter
+* In compare the preamp outputs swing with the decision and kick the triode gates through their gate-drain
+* capacitance. Without this capacitor the kick lasts into the offset phase, the loop reads it as offset, and
+* the trip moves with the decisions of the last counts.
+XCtt trp trn cap_cmim w=11.55u l=11.55u ; 200 fF across, kick down about sixfold
+
 * wire est.
 Cwtp trp vss 3f
 Cwtn trn vss 3f
