@@ -4,8 +4,12 @@ import re
 import sys
 from pathlib import Path
 
+from gencolumn import loop_gain
+from gencolumn.record import RecordError
 from gencolumn.spice import ROOT, SimulationError, run_deck, signoff_includes
 
+# decks that write ac records, with the measure that reads them
+RECORDS = {"cmfb_loop": (loop_gain.clear, loop_gain.cmfb_figures)}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -48,9 +52,15 @@ def main(argv):
         prelude = signoff_includes(skip=(cell, "column"))
         results = {}
         for fragment in fragments:
-            output = run_deck(folder, fragment.stem, compose(ROOT / fragment, prelude))
-            results.update(figures(output, fragment))
-    except (SimulationError, KeyError, OSError) as error:
+            if fragment.stem in RECORDS:
+                clear, measure = RECORDS[fragment.stem]
+                clear(folder, fragment.stem)
+                run_deck(folder, fragment.stem, compose(ROOT / fragment, prelude))
+                results.update(measure(folder, fragment.stem))
+            else:
+                output = run_deck(folder, fragment.stem, compose(ROOT / fragment, prelude))
+                results.update(figures(output, fragment))
+    except (SimulationError, RecordError, KeyError, OSError) as error:
         print(f"decks: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
