@@ -20,9 +20,11 @@ Xm12 outn trn vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * common-mode feedback
 * The sense gates have their own pins so that the stability bench can open the loop there; the comparator ties them to the outputs.
 Xtc ctail vbp vdda vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 4 units, 8 uA
-Xm5 vcmfb ib_pre ctail vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; reference side, twice m6
-Xm6 vss senp ctail vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; senses outp, small load
-Xm7 vss senn ctail vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; senses outn
+* The sense pair's gm sets the loop's crossover. With the outputs free (offset) the pole at vcmfb
+* is close, so the pair runs at a low W/L: the loop crosses near 170 MHz with 56 deg at tt_3v3_27.
+Xm5 vcmfb ib_pre ctail vdda sg13_hv_pmos w=2u l=0.9u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 4 uA, reference side, twice m6
+Xm6 vss senp ctail vdda sg13_hv_pmos w=1u l=0.9u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA, senses outp, half the gm of 2/0.45 in the same gate area
+Xm7 vss senn ctail vdda sg13_hv_pmos w=1u l=0.9u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA, senses outn
 Xcm vcmfb vcmfb vss vss sg13_hv_nmos w=0.3u l=1.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 4 uA, cmfb diode, drives the load gates
 
 * diode/switch pair
