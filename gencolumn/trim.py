@@ -30,7 +30,6 @@ LOGIC_OHMS = 1000
 # column bench. A row is the product's: 8 counts short, 8 hold, the reset read, 8 short,
 # 8 hold and the signal read, each read opening with the 20-count pre-run.
 RAMP_UP = 100e-9
-RST_N = 400e-9
 FIRST_COUNT = 416.67e-9
 HOLD_OFF = 256
 SHORT = 8
@@ -229,15 +228,16 @@ def reads_schedule(read_lengths):
     return steps, starts, count
 
 
-def logic_spans(steps, end, origin=FIRST_COUNT, rst_n=RST_N):
+def logic_spans(steps, end, origin=FIRST_COUNT):
     """High spans of each logic output, as the column logic makes them, to the end of the run.
 
     The ring rests in the offset phase until count 0. The reference strobe is the reset
     phase of every count 6 of 8, the SC sample the offset phase of count 14 of 16 and the
-    share the compare phase after it. The integrator lines change at the start of a count."""
+    share the compare phase after it. The hold reset lasts until the first sample's count.
+    The integrator lines change at the start of a count."""
     spans = {name: [] for name in LOGIC_LINES}
     spans["off"].append((0, count_start(0, origin)))
-    spans["hrst"].append((0, rst_n))
+    spans["hrst"].append((0, count_start(SAMPLE_COUNT, origin)))
     for count in range(end + 2):
         start = count_start(count, origin)
         spans["cmp"].append((start, start + PHASE))

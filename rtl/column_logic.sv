@@ -201,8 +201,9 @@ module column_logic #(
             ref_en    <= (divider[2:0] == 3'd6);
         end
 
-    // The hold reset outlasts rst_n until the first sample, 15 counts on, so that the hold capacitors
-    // take vsc after the bias has come up even where rst_n rises at the end of the supply ramp.
+    // The hold reset outlasts rst_n until the compare phase of the first sample's count, so that the
+    // hold capacitors take vsc after the bias has come up even where rst_n rises at the end of the
+    // supply ramp.
     logic hold_wait;
 
     always_ff @(posedge ph_cmp or negedge reset_n)

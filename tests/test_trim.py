@@ -87,7 +87,7 @@ def test_logic_phases_tile_each_count():
         assert spans["cmp"][count] == pytest.approx((start, start + trim.PHASE))
         assert spans["rst"][count] == pytest.approx((start + trim.PHASE, start + 2 * trim.PHASE))
         assert spans["off"][count + 1] == pytest.approx((start + 2 * trim.PHASE, start + trim.COUNT))
-    assert spans["hrst"] == [(0, trim.RST_N)]
+    assert spans["hrst"] == [(0, pytest.approx(trim.count_start(14)))]
 
 
 def test_strobes_fall_in_the_column_logic_counts():
@@ -149,8 +149,8 @@ def test_missing_environment_fails(monkeypatch):
 def test_counts_from_another_origin():
     assert trim.count_start(0) == trim.FIRST_COUNT
     assert trim.count_start(3, 100e-9) == pytest.approx(160e-9)
-    spans = trim.logic_spans([(0, "run")], 4, origin=100e-9, rst_n=80e-9)
-    assert spans["hrst"] == [(0, 80e-9)] and spans["off"][0] == (0, 100e-9)
+    spans = trim.logic_spans([(0, "run")], 4, origin=100e-9)
+    assert spans["hrst"] == [(0, pytest.approx(380e-9))] and spans["off"][0] == (0, 100e-9)
     assert spans["cmp"][1] == pytest.approx((120e-9, 120e-9 + trim.PHASE))
 
 
