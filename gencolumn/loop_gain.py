@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gencolumn.record import RecordError
+from gencolumn.record import RecordError, read_table
 
 PHASES = ("compare", "reset", "offset")
 VOLTAGE_COLUMNS = ("v(outp)", "v(outn)", "v(senp)", "v(senn)")
@@ -17,30 +17,12 @@ def read_ac(path, required):
 
     ngspice writes each complex vector as two columns under the same name, real then imaginary.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no record")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise RecordError(f"{path}: record too short")
-    names = lines[0].split()
+    names, data = read_table(path)
     if names[0] != "frequency" or len(names) % 2 == 0:
         raise RecordError(f"{path}: header is not frequency and complex pairs")
     pairs = names[1::2]
     if pairs != names[2::2]:
         raise RecordError(f"{path}: header is not frequency and complex pairs")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise RecordError(f"{path}:{number}: {error}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: a value is not finite")
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise RecordError(f"{path}: frequency does not rise")

@@ -9,19 +9,18 @@ class RecordError(ValueError):
     pass
 
 
-def read_wrdata(path, required=()):
+def read_table(path):
+    """Header names and the rows of numbers below them; blank lines are skipped."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no record")
-    lines = path.read_text().splitlines()
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1) if line.strip()]
     if len(lines) < 3:
         raise RecordError(f"{path}: record too short")
-    names = lines[0].split()
+    names = lines[0][1].split()
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in lines[1:]:
         fields = line.split()
-        if not fields:
-            continue
         if len(fields) != len(names):
             raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
         try:
@@ -31,6 +30,11 @@ def read_wrdata(path, required=()):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: a value is not finite")
+    return names, data
+
+
+def read_wrdata(path, required=()):
+    names, data = read_table(path)
     step = np.diff(data[:, 0])
     if np.any(step < 0):
         raise RecordError(f"{path}: time falls")
