@@ -6,9 +6,9 @@ specification and the plan and worked concrete cases through it by hand. A secon
 review of the plan added three cases (D1 to D3 below). The review of the first cut
 added C1 to C12, and a review of the changed plan (reset synchroniser, reference gate
 driver, ring-cell phase driver) added E1 to E8. The review after the corners added F1
-to F8, and the review of the plan's section "After the corners" added H1 to H5. This
-table keeps each finding,
-its fix and the run that covers it. Where a run is named, it is a bench of
+to F8, and the review of the plan's section "After the corners" added H1 to H5. G1 and
+G2 were found later in the landed design. This table keeps each finding, its fix and
+the run that covers it. Where a run is named, it is a bench of
 ``signoff/gencolumn.toml``; where the part is not built yet, the row says so and the
 case stands in ``signoff/pending``.
 
@@ -60,9 +60,10 @@ case stands in ``signoff/pending``.
        working input level and the row sees the raw offset.
      - serious
      - The SC low-pass transfers only the output difference, its hold plates are reset
-       to vsc while rst_n is low, and the loop factor stays between 0.3 and 1.
-     - offset bench from a supply ramp, printing the correction at each update, and
-       a recorded run with the hold nodes started at 0 V and at vdda
+       to vsc until the first sample after rst_n rises, and the loop factor stays between
+       0.3 and 1.
+     - offset bench from a supply ramp with the bias block, printing the correction at
+       each update, and the hold_level row
    * - R6
      - Trim steps of 1 nA weak-inversion units are not 1 %.
      - serious
@@ -398,3 +399,15 @@ case stands in ``signoff/pending``.
      - The model carries the lag as built, and its windows start five time constants
        after the release.
      - not built yet: the model and model_agreement, in ``signoff/pending``
+   * - G1
+     - Hold capacitors reset from the bias's weak vsc stayed near 0 V, so the offset loop
+       had no gain.
+     - serious
+     - vsc from a class-AB follower; hold reset until the first sample.
+     - offset and hold_level rows
+   * - G2
+     - The preamp's common-mode loop kept under 45 degrees in reset and offset, which the
+       bench did not hold.
+     - serious
+     - A sense pair of half the gm; the bench measures all three phases.
+     - cmfb_stability and the three phase rows

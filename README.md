@@ -19,24 +19,26 @@ gencolumn is a column-readout macro for a CMOS image sensor on IHP SG13G2. It co
 
 ## Results
 
-The figures below are from schematic runs in ngspice with estimated wire loads and junction areas; none comes from the model or from an extracted layout, since neither is built yet. Each names its bench, a bench of `signoff/gencolumn.toml`, and the corners it ran at. Unless a row says otherwise, every figure is from one whole `signoff run` of this configuration, made by `.ci/run` in a clean clone of commit 4038747 with an empty HOME on an 8-core machine; the whole `.ci/run` took 44 minutes and 226 CPU-minutes of user time, over the plan's budget of about 200 (see signoff/pending). CPU times are ngspice's transient time for one run of the bench at one corner, on one thread, read from the run folders, with most of the eight cores busy.
+The figures below are from schematic runs in ngspice with estimated wire loads and junction areas; none comes from the model or from an extracted layout, since neither is built yet. Each names its bench, a bench of `signoff/gencolumn.toml`, and the corners it ran at. Rows marked (a) are from `signoff sim signoff/gencolumn.toml BENCH` at every corner (power at tt_3v3_27) at commit 974e1c7, whose circuits and benches are those of this commit, run with ten to fourteen simulations on an 8-core machine. The other rows are from the whole `signoff run` that `.ci/run` made in a clean clone of commit 4038747; their benches were not run again on the circuits of this commit, which changed the bias block's vsc, the aux amp, the preamp's CMFB sense pair and the logic's hold reset. CPU times are ngspice's transient time for one run of the bench at one corner, on one thread, read from the run folders, with the machine loaded as stated.
 
 | Row | Figure | Limit | Result | Bench, corners | CPU per run |
 |---|---|---|---|---|---|
-| function_typical | code_error_lsb | 1.5 LSB | 0.147 LSB: code 102 for a 99.22 mV step, crossings at counts 9 and 111 after the pre-run | column, tt_3v3_27 | 14.0 min |
-| function | code_error_lsb | 2.0 LSB | 0.143 LSB at ss_3v0_85, 0.469 LSB at ff_3v6_m20; no figure at ss_3v0_m20, where the run stops in a latch decision (open) | column, every corner | 13.4 to 16.5 min |
-| slope_agreement (own row) | lsb_change_pct | within 0.2 % | -0.038 % at tt_3v3_27, +0.131 % at ss_3v0_85, +0.157 % at ff_3v6_m20; none at ss_3v0_m20 (open) | column, every corner | with the above |
-| trip, trip_shift (own rows) | trip_mv, trip_shift_mv | 1 mV; within 0.3 mV | at most 0.093 mV; -0.006 to -0.008 mV; none at ss_3v0_m20 (open) | column, every corner | with the above |
-| resolution | step_mv | 0.5 mV | 0.1 mV at every corner (the smallest step tried); the stretch row's 0.3 mV is met | resolution | 2.2 to 2.5 min |
-| overdrive_recovery | recovery_mv | 1.0 mV | 0.45 mV at every corner | overdrive | 0.8 to 0.9 min |
-| offset | offset_mv | 2.0 mV | 0.02 to 1.78 mV over 8 samples at every corner (worst ff_3v6_m20, sample 8) | offset, fixed-seed mismatch | 1.6 to 2.0 min a sample |
+| function_typical (a) | code_error_lsb | 1.5 LSB | 0.145 LSB: code 102 for a 99.21 mV step, crossings at counts 9 and 111 after the pre-run | column, tt_3v3_27 | 24.6 min |
+| function (a) | code_error_lsb | 2.0 LSB | 0.140 LSB at ss_3v0_85, 0.516 LSB at ss_3v0_m20, 0.477 LSB at ff_3v6_m20 | column, every corner | 22.1 to 24.6 min |
+| slope_agreement (own row, a) | lsb_change_pct | within 0.2 % | -0.026 % at tt_3v3_27, +0.137 % at ss_3v0_85, -0.023 % at ss_3v0_m20, +0.185 % at ff_3v6_m20 | column, every corner | with the above |
+| trip, trip_shift (own rows, a) | trip_mv, trip_shift_mv | 1 mV; within 0.3 mV | at most 0.074 mV; +0.004 to +0.105 mV | column, every corner | with the above |
+| resolution (a) | step_mv | 0.5 mV | 0.1 mV at every corner (the smallest step tried); the stretch row's 0.3 mV is met | resolution | 3.7 to 4.1 min |
+| overdrive_recovery (a) | recovery_mv | 1.0 mV | 0.45 mV at tt_3v3_27, ss_3v0_85 and ss_3v0_m20, 0.30 mV at ff_3v6_m20 | overdrive | 1.0 to 1.4 min |
+| offset (a) | offset_mv | 2.0 mV | 0.00 to 1.26 mV over CI's 8 samples at every corner (worst ff_3v6_m20, sample 3); with the second seed set (`--seed 2`) 0.04 to 1.25 mV (worst ff_3v6_m20, sample 20007), every sample read | offset, fixed-seed mismatch | 3.6 to 9.6 min a sample |
+| hold_level (own row, a) | hold_level_mv | within 50 mV | -21.6 to -13.6 mV over both seed sets and every corner | offset, as above | with the above |
 | gain_trimmed | gain_error_pct | 1 % | 0.03 to 0.54 % at all 12 points (worst ss_3v0_85, 85 C, 3.0 V) | trim, three process corners at 3.0 and 3.6 V, -20 and 85 C | its decks print no CPU time |
-| noise | cds_noise_uv | 350 uV | 364.3 to 417.8 uV (unmet), 388.1 uV at tt_3v3_27; the stretch row's 200 uV is missed too | noise, every corner, estimate from .noise | 1.1 to 1.2 min |
-| power | power_mw | 0.6 mW | 0.501 mW at tt_3v3_27 in this run, whose column line was off; 0.511 mW in the rerun below | power | 17.3 min: the logic deck and the column deck side by side |
-| ota_stability | ota_phase_margin_deg | 60 deg | 86.0 to 86.9 deg | stability, every corner | under 1 min |
-| cmfb_stability | cmfb_phase_margin_deg | 45 deg | 53.5 to 58.6 deg | stability, every corner | with the above |
-| reference_stability | reference_phase_margin_deg | 45 deg | 64.4 to 65.7 deg | stability, every corner | with the above |
-| startup | settle_us | 2 us | 1.39 to 1.81 us | startup, every corner | seconds |
+| noise (a) | cds_noise_uv | 350 uV | 335.3 to 399.9 uV (unmet): 376.6 uV at tt_3v3_27 and 399.9 uV at ss_3v0_85 are over, 343.9 uV at ss_3v0_m20 and 335.3 uV at ff_3v6_m20 within; the stretch row's 200 uV is missed too | noise, every corner, estimate from .noise | not read in these runs |
+| power (a) | power_mw | 0.6 mW | 0.546 mW at tt_3v3_27: 0.428 mW of vdda, 0.014 mW of column line from the pixel supply, 0.001 mW of vddl in the analog blocks and 0.103 mW of logic cells, over 32 counts of a signal read and 8 counts of a reset read | power | 25.4 min: the logic deck and the column deck side by side |
+| ota_stability (a) | ota_phase_margin_deg | 60 deg | 86.0 to 86.9 deg | stability, every corner | under 1 min |
+| cmfb_stability (a) | cmfb_phase_margin_deg | 45 deg | 53.4 to 68.0 deg, the worst of the three phases at each corner, which is offset at every corner | stability, every corner | with the above |
+| cmfb_compare, cmfb_reset, cmfb_offset (own rows, a) | cmfb_compare_deg and so on | 45 deg | compare 63.8 to 75.4 deg, reset 54.5 to 68.9 deg, offset 53.4 to 68.0 deg, all lowest at ss_3v0_m20 | stability, every corner | with the above |
+| reference_stability (a) | reference_phase_margin_deg | 45 deg | 64.4 to 65.7 deg | stability, every corner | with the above |
+| startup (a) | settle_us | 2 us | 1.40 to 1.81 us | startup, every corner, at reltol 1e-5 | seconds |
 | logic_reset | unknown_outputs | 0 | 0 | logic, Icarus | about 1 s |
 | driver_gaps (own row) | gap_min_ns | at least 0.2 ns | 0.29 ns at ss_3v0_m20, 3.6 V and 1.08 V; up to 0.35 ns at the other pairings | phase_driver | 0.2 min |
 | ramp_restart (own row) | start_error_mv | within 3 mV | 0.43 to 0.49 mV at every corner | ramp | 2.6 to 3.2 min |
@@ -44,9 +46,11 @@ The figures below are from schematic runs in ngspice with estimated wire loads a
 | inl, dnl, model_agreement | | | not built: they need the model | | |
 | logic_bench, logic_slack, logic_route | | | not built: the logic's own bench and flow | | |
 
-The column bench runs at reltol 5e-4, which a study of four settings chose (see the note on the column bench's tolerance). The code error compares a whole code with a step that is not whole, so it may be up to one LSB where the crossings fall within their counts. The step is the column averaged over the count in which the comparator first decides low, in each read. Each read opens with a 20-count pre-run, and the crossings count from its end. The comparator's trip, ramp minus column where the preamp's output crosses zero, is under 0.1 mV in both reads since the 5 pF input capacitors went in (see the note on the comparator's input capacitors). At ss_3v0_m20 the column bench stops with 'timestep too small' inside a slow latch decision at the reset read's crossing; the same deck at reltol 3e-4 runs through there with 0.555 LSB (see the note on where the black-level loop samples the column). A row draws 0.6 to 1.1 pC from vstart, both resets included (column bench, scratch runs).
+The column bench runs at reltol 5e-4, which a study of four settings chose (see the note on the column bench's tolerance). The code error compares a whole code with a step that is not whole, so it may be up to one LSB where the crossings fall within their counts. The step is the column averaged over the count in which the comparator first decides low, in each read. Each read opens with a 20-count pre-run, and the crossings count from its end. The comparator's trip, ramp minus column where the preamp's output crosses zero, is under 0.1 mV in both reads. The comparator's offset loop now works in the column, and a capacitor across the aux amp's outputs keeps it from following the decisions of the last counts, so the trip differs between the reads by at most 0.105 mV (see the note on the hold reset). A row draws 0.6 to 1.1 pC from vstart, both resets included (column bench).
 
-In the run above the power bench's pixel reset fell before time zero, as the fixture's earlier reset time did not fit the bench's 2-count hold-off, so its column line drew no current: 0.399 mW of vdda, 0.002 mW of vddl in the analog blocks and 0.100 mW of logic cells. The fixture now keeps the reset at 200 ns or later, and `signoff sim signoff/gencolumn.toml power --corner tt_3v3_27` at commit 201b7d0 then gave 0.511 mW: 0.396 mW of vdda, 0.013 mW of column line from the pixel supply, 0.001 mW of vddl in the analog blocks and 0.100 mW of logic cells, over 32 counts of a signal read and 8 counts of a reset read. The column bench at tt_3v3_27 gave the same figures with and without this change.
+The common-mode loop's figure covers all three phases of a count: the stability bench measures the loop in compare, reset and offset, with the bias from the bias block, and breaks it by a voltage and a current injection so that the sense gates' load counts (see the note on the common-mode loop in reset and offset). The startup bench runs at reltol 1e-5, since at ff_3v6_m20 its last node, the reference's vcp, wanders by 0.97 % of its band against the 1 % that the figure judges, and reltol 1e-4 reads 1.00 % (see the note on the hold reset).
+
+Power rose from the 0.511 mW of the earlier circuits because the aux amp's input pair now passes its 4 uA tail (with the hold capacitors near 0 V it was off) and the vsc follower takes about 6 uA (see the note on the hold reset).
 
 Every row not met, and every part of the specification not built yet, stands in `signoff/pending` with its reason.
 

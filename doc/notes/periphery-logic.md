@@ -7,7 +7,7 @@ column_logic (rtl/column_logic.sv) takes its reset through a two-flop synchronis
 | sc_sample | divider at 15, clocked by ph_cmp | ph_off of every sixteenth count |
 | sc_share | sc_sample's enable, clocked again by ph_rst | ph_cmp of the next count |
 | ref_charge | divider low bits at 7, clocked by ph_cmp | ph_rst of every eighth count |
-| hold_reset | none, the inverse of rst_n | while rst_n is low |
+| hold_reset | hold_wait, set by the reset and cleared by ph_cmp where sc_sample's enable is set | while rst_n is low and until the compare phase of count 14, the first sample's count |
 
 Each enable changes only while its phase is low, so the strobes are free of glitches. The code is the up/down counter itself, cleared when a row starts, so it holds from code_valid until the next row. After rst_n rises the sequencer waits 256 counts (the HOLDOFF_COUNTS parameter), then starts a row on start. Between rows, during the hold-off and in reset, ramp_run is high, so the ramp runs on as it does after a read. The row is 16 counts of integrator reset (8 ramp_short, 8 ramp_hold), 64 counts of reset read counting down, 16 counts of reset, read_counts counts of signal read counting up, and one count of code_valid. clipped is set with code_valid when either read ended with comp_out still high.
 
