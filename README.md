@@ -17,6 +17,8 @@ gencolumn is a column-readout macro for a CMOS image sensor on IHP SG13G2. It co
  bias (constant gm, rppd, start-up) -> every analog block        phase_driver <-+ counter, code[11:0]
 ```
 
+vref is 1.2 V, the level for which the ramp slope and the trim range are designed.
+
 ## Results
 
 The figures below are from schematic runs in ngspice with estimated wire loads and junction areas; none comes from the model or from an extracted layout, since neither is built yet. Each names its bench, a bench of `signoff/gencolumn.toml`, and the corners it ran at. Rows marked (a) are from `signoff sim signoff/gencolumn.toml BENCH` at every corner (power at tt_3v3_27) at commit 974e1c7, whose circuits and benches are those of this commit, run with ten to fourteen simulations on an 8-core machine. The other rows are from the whole `signoff run` that `.ci/run` made in a clean clone of commit 4038747; their benches were not run again on the circuits of this commit, which changed the bias block's vsc, the aux amp, the preamp's CMFB sense pair and the logic's hold reset. CPU times are ngspice's transient time for one run of the bench at one corner, on one thread, read from the run folders, with the machine loaded as stated.
@@ -38,7 +40,7 @@ The figures below are from schematic runs in ngspice with estimated wire loads a
 | cmfb_stability (a) | cmfb_phase_margin_deg | 45 deg | 53.4 to 68.0 deg, the worst of the three phases at each corner, which is offset at every corner | stability, every corner | with the above |
 | cmfb_compare, cmfb_reset, cmfb_offset (own rows, a) | cmfb_compare_deg and so on | 45 deg | compare 63.8 to 75.4 deg, reset 54.5 to 68.9 deg, offset 53.4 to 68.0 deg, all lowest at ss_3v0_m20 | stability, every corner | with the above |
 | reference_stability (a) | reference_phase_margin_deg | 45 deg | 64.4 to 65.7 deg | stability, every corner | with the above |
-| startup (a) | settle_us | 2 us | 1.40 to 1.81 us | startup, every corner, at reltol 1e-5 | seconds |
+| startup (a) | settle_us | 2 us | 1.40 to 1.81 us, with the ramp reference's strobe idle as while rst_n is low | startup, every corner, at reltol 1e-5 | seconds |
 | logic_reset | unknown_outputs | 0 | 0 | logic, Icarus | about 1 s |
 | driver_gaps (own row) | gap_min_ns | at least 0.2 ns | 0.29 ns at ss_3v0_m20, 3.6 V and 1.08 V; up to 0.35 ns at the other pairings | phase_driver | 0.2 min |
 | ramp_restart (own row) | start_error_mv | within 3 mV | 0.43 to 0.49 mV at every corner | ramp | 2.6 to 3.2 min |

@@ -12,7 +12,7 @@ The comparator decides once per 20 ns count whether the ramp is above the column
 
 In the offset phase the preamp integrates its own offset for one slot. Every sixteenth count the flying capacitor (about 6 fF, 9 fF with its plates' own) takes that output difference and, in the next compare, shares it with the two 2.5 pF hold capacitors. Because neither plate of the flying capacitor is tied to a fixed level after the hold reset, only the difference is carried, and the hold common mode stays where hrst left it. The logic holds hrst until the compare phase of the first sample's count, and the bias block's vsc stands within about 100 ns of the supply ramp, so the hold capacitors start at vsc and the loop has its gain from the first update. At count 256 the hold common mode sits 14 to 23 mV below vsc in the offset bench (row hold_level). The aux amp (an NMOS pair with diode loads, partly cancelled by a cross-coupled pair) turns the held difference into the gate voltages of the triode transistors m11 and m12, which take a few uA from the outputs. A positive output difference raises trp and pulls outp down, so the loop is negative feedback.
 
-The result is valid from the end of the reset phase through the offset phase, as the logic samples comp_out at the end of the count. comp_out is high in compare, while da is cleared, and must not be sampled there.
+The result is valid from the end of the reset phase through the offset phase, as the logic samples comp_out at the end of the count. comp_out is low in compare, while da is cleared, and must not be sampled there.
 
 ## Ports
 

@@ -37,7 +37,7 @@ A constant-gm core (K = 4) with a 200 um rppd resistor (about 100 kOhm, 0.10 V a
 
 The start-up branch is a weak PMOS pull-up on node su, a sense NMOS on vbn that pulls su down once the core conducts, and a kick NMOS from su that pulls vbp down until then. At the end of every start-up run su sits below 1 mV, so the kick device is off.
 
-The output current settles in about 0.6 us after the supply ramp, above the 0.5 us we aimed at and well inside the specification's 2 us. vcm takes longer, because 0.25 uA charges its 0.5 pF filter, so at ss_3v0_m20 it is still about 40 mV low 3.7 us after the ramp. vsc comes from a class-AB follower whose diode stack has its own long PMOS supply, so it stands within about 100 ns of the ramp and can charge the 5 pF of the hold capacitors while the logic holds the hold reset (see the note on the hold reset). The logic waits 256 counts (5.1 us) before the first row.
+The output current settles in about 0.6 us after the supply ramp, above the 0.5 us we aimed at and well inside the specification's 2 us. vcm takes longer, because 0.25 uA charges its 0.5 pF filter, so at ss_3v0_m20 it is still about 40 mV low 3.7 us after the ramp. vsc comes from a class-AB follower whose diode stack has its own long PMOS supply, so it stands within about 100 ns of the ramp and can charge the 5 pF of the hold capacitors while the logic holds the hold reset (see the note on the hold reset). The logic waits 256 counts (5.1 us) before the first row. At 3.6 V and 85 C the ramp reference, with its strobe running, settles only after the first row's reset read has begun, so the first row after power-up can be off in black level.
 
 ## Phase driver
 

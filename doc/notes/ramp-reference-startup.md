@@ -29,6 +29,6 @@ At ff_3v6_m20 the reference still settles into the reset read, which is why that
 
 At tt_3v3_27 the DAC current itself, probed in a copy of the ramp bench, is 1.3 % low at the start of the signal read and recovers over about 2 us, while the gate line moves only 0.1 mV, so the second reset disturbs the DAC output in a way we have not found yet.
 
-The startup bench now includes the reference on ib_ref and times vcp with the bias currents. It settles in 0.67 us at tt_3v3_27, 0.71 us at ss_3v0_85 0.70 us at ss_3v0_m20 and 1.85 us at ff_3v6_m20 (schematic), where vcp is the last node in. ff_3v6_m20 gave 1.18 us before the gate-loop start-up was added, which holds the reference side near half its current while the strobe is idle, so its cascodes draw on vcp for longer; this is close to the 2 us limit and should get more margin. The stability bench needed a 100 TΩ shunt on every node for ngspice to find the whole deck's operating point at ss_3v0_85; the reference loop then has 64.5 to 65.8 degrees and the OTA 70.1 to 72.3 degrees at the four corners.
+The startup bench now includes the reference on ib_ref and times vcp with the bias currents, with the reference's strobe idle as while rst_n is low. It settles in 0.67 us at tt_3v3_27, 0.71 us at ss_3v0_85 0.70 us at ss_3v0_m20 and 1.85 us at ff_3v6_m20 (schematic), where vcp is the last node in. ff_3v6_m20 gave 1.18 us before the gate-loop start-up was added, which holds the reference side near half its current while the strobe is idle, so its cascodes draw on vcp for longer; this is close to the 2 us limit and should get more margin. The stability bench needed a 100 TΩ shunt on every node for ngspice to find the whole deck's operating point at ss_3v0_85; the reference loop then has 64.5 to 65.8 degrees and the OTA 70.1 to 72.3 degrees at the four corners.
 
 The reference and DAC take about 2.5 uA more than before (about 11.3 uA against the 8 uA budget: vcp 1, loop amplifier 1, reference side 0.5, gate follower 8 with 0.25 of bias, start-up 0.04, DAC 0.39), most of it in the gate follower.
